@@ -1,0 +1,158 @@
+"""Corner headers for the kit's combined models, and ngspice runs in batch or as one live session."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# process corner -> passive corner, as the specification pairs them
+PASSIVES = {"tt": "typ", "ss": "high", "ff": "low", "sf": "typ", "fs": "typ"}
+TEMP_RANGE = (-40.0, 125.0)
+VDD_RANGE = (1.5, 1.95)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def kit_library():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set; it must point at the folder that holds sky130A")
+    path = Path(root, "sky130A/libs.tech/combined/sky130.lib.spice")
+    if not path.is_file():
+        raise SpiceError(f"the kit's combined models are missing: {path}")
+    return path
+
+
+def _section(path, name):
+    """Lines of one .lib section with whole paths, and the sections it calls written out."""
+    found = re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", path.read_text(), re.S | re.M)
+    if not found:
+        raise SpiceError(f"{path} has no section {name}")
+    for line in found[1].split("\n"):
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".lib "):
+            yield from _section(path.parent / words[1], words[2])
+        elif line.startswith(".include "):
+            yield f".include {path.parent / words[1]}"
+        elif line.startswith("."):
+            yield line
+
+
+def models(process, mismatch=False):
+    """Model cards for a process corner, with its passive corner swapped in."""
+    if process not in PASSIVES:
+        raise SpiceError(f"unknown corner {process!r}; choose one of {', '.join(PASSIVES)}")
+    text = "\n".join(_section(kit_library(), process + ("_mm" if mismatch else "")))
+    passive = PASSIVES[process]
+    if passive != "typ":
+        text = text.replace("res_nom", f"res_{passive}").replace("cap_nom", f"cap_{passive}")
+        text = text.replace("res_typical__cap_typical", f"res_{passive}__cap_{passive}")
+    return text
+
+
+def check_range(name, value, low, high):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise SpiceError(f"{name}={value!r} is not a number") from None
+    if not low <= number <= high:
+        raise SpiceError(f"{name}={value} is outside {low:g} to {high:g}")
+    return number
+
+
+def header(process, temp, vdd, seed=None):
+    """What signoff's own header holds: models, seed, temperature and supply."""
+    lines = [models(process, seed is not None), f".option seed={seed or 1}", f".temp {temp}", f".param vdd={vdd}"]
+    return "\n".join(lines) + "\n"
+
+
+def netlist():
+    """The three blocks, as signoff hands them to a bench. The leaf netlists come in through the blocks' own includes."""
+    files = ["cells/refcore/refcore.spice", "build/netlist/buffer.spice", "cells/ladder/ladder.spice"]
+    needed = files + ["build/netlist/startup.spice", "build/netlist/bmult.spice", "build/netlist/tlbias.spice",
+                      "build/netlist/tgate.spice", "build/netlist/inv.spice"]
+    missing = [name for name in needed if not (ROOT / name).is_file()]
+    if missing:
+        raise SpiceError(f"missing netlists ({', '.join(missing)}); run 'make netlist' first")
+    return "".join(f".include {ROOT / name}\n" for name in files)
+
+
+def environment():
+    """ngspice's start-up file (one thread, the kit's compatibility mode) from any folder."""
+    return os.environ | {"SPICE_USERINIT_DIR": str(ROOT / "spice"), "OPENBLAS_NUM_THREADS": "1"}
+
+
+ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small|"
+                   r"no such command|^Undefined parameter|Unable to open input file|Too (few|many) parameters", re.M)
+
+
+def run_batch(deck, folder, minutes=30):
+    """Run a whole deck in batch mode. Returns the log; any ngspice error raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "deck.sp"
+    path.write_text(deck)
+    done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", str(path)], cwd=folder, env=environment(),
+                          capture_output=True, text=True, timeout=minutes * 60)
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    if done.returncode or ERROR.search(log):
+        first = ERROR.search(log)
+        raise SpiceError(f"ngspice failed ({first[0].strip() if first else f'exit {done.returncode}'}); see {folder / 'run.log'}")
+    return log
+
+
+class Session:
+    """One ngspice process in pipe mode, so that a search keeps one circuit and one mismatch draw."""
+
+    def __init__(self, deck_path, log_path, cwd=None):
+        self.log = open(log_path, "w")
+        self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", str(deck_path)], cwd=cwd or Path(deck_path).parent,
+                                        env=environment(), stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.count = 0
+        self.command("echo loaded")
+
+    def command(self, text):
+        """Send lines and return what ngspice printed for them. Any error raises."""
+        self.count += 1
+        marker = f"@@done{self.count}"
+        self.process.stdin.write(f"{text}\necho {marker}\n")
+        self.process.stdin.flush()
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            lines.append(line)
+        else:
+            raise SpiceError(f"ngspice stopped during: {text.splitlines()[0]}")
+        output = "".join(lines)
+        if ERROR.search(output):
+            raise SpiceError(f"ngspice failed during '{text.splitlines()[0]}': {ERROR.search(output)[0].strip()}")
+        return output
+
+    def value(self, expression):
+        """The value of one expression, printed by ngspice."""
+        output = self.command(f"print {expression}")
+        found = re.findall(r"=\s*([-+0-9.eE]+)\s*$", output, re.M)
+        if not found:
+            raise SpiceError(f"ngspice printed no value for {expression}: {output.strip()[-200:]}")
+        return float(found[-1])
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            self.process.wait(timeout=60)
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()

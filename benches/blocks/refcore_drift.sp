@@ -1,0 +1,36 @@
+refcore drift over 0 to 70 C
+.include cells/refcore/refcore.spice
+
+.param vdd=1.8
+
+vsupply supply 0 {vdd}
+rsupply supply vdd 10
+xcore vdd 0 vcore ibias refcore
+vbias ibias load 0
+xload load load vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+
+.control
+save vcore xcore.xbmult.vr1 xcore.xtlbias.vr2
+dc temp 0 70 1
+meas dc vcore_0 find v(vcore) at=0
+meas dc vcore_27 find v(vcore) at=27
+meas dc vcore_70 find v(vcore) at=70
+meas dc vcore_max max v(vcore)
+meas dc vcore_min min v(vcore)
+let tc_ppm = 1e6 * (vcore_max - vcore_min) / (vcore_27 * 70)
+print tc_ppm
+
+* both ends again as operating points, for the resistor stacks
+foreach degrees 0 70
+  option temp=$degrees
+  op
+  let ip_na_$degrees = 1e9 * @m.xcore.xbmult.xm1.msky130_fd_pr__nfet_01v8[id]
+  let drop_od_mr1_$degrees = v(xcore.xbmult.vr1) / (v(vcore) - @m.xcore.xbmult.xmr1e.msky130_fd_pr__nfet_01v8[vth])
+  let drop_od_mr2_$degrees = v(xcore.xtlbias.vr2) / (v(vcore) - @m.xcore.xtlbias.xmr2e.msky130_fd_pr__nfet_01v8[vth])
+  let vds_vdsat_mr1_$degrees = @m.xcore.xbmult.xmr1e.msky130_fd_pr__nfet_01v8[vds] / @m.xcore.xbmult.xmr1e.msky130_fd_pr__nfet_01v8[vdsat]
+  let vds_vdsat_mr2_$degrees = @m.xcore.xtlbias.xmr2e.msky130_fd_pr__nfet_01v8[vds] / @m.xcore.xtlbias.xmr2e.msky130_fd_pr__nfet_01v8[vdsat]
+  print ip_na_$degrees drop_od_mr1_$degrees drop_od_mr2_$degrees vds_vdsat_mr1_$degrees vds_vdsat_mr2_$degrees
+end
+.endc
+
+.end

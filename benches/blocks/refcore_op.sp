@@ -1,0 +1,95 @@
+refcore operating point
+.include cells/refcore/refcore.spice
+
+.param vdd=1.8
+
+* supply through a small source resistance
+vsupply supply 0 {vdd}
+rsupply supply vdd 10
+xcore vdd 0 vcore ibias refcore
+
+* buffer bias diode on ibias
+vbias ibias load 0
+xload load load vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+
+.control
+op
+
+* levels
+let vcore_v = v(vcore)
+let ip_na = 1e9 * @m.xcore.xbmult.xm1.msky130_fd_pr__nfet_01v8[id]
+let ibias_na = -1e9 * i(vbias)
+let idd_na = -1e9 * i(vsupply)
+print vcore_v ip_na ibias_na idd_na
+
+* the zero-current state is also a solution, so check that the core runs
+let running = ip_na gt 5 and vcore_v gt 0.5
+print running
+
+* MOS resistor stacks, drop against the overdrive of the bottom device
+let vr1_mv = 1e3 * v(xcore.xbmult.vr1)
+let vr2_mv = 1e3 * v(xcore.xtlbias.vr2)
+let od_mr1_v = v(vcore) - @m.xcore.xbmult.xmr1e.msky130_fd_pr__nfet_01v8[vth]
+let od_mr2_v = v(vcore) - @m.xcore.xtlbias.xmr2e.msky130_fd_pr__nfet_01v8[vth]
+let drop_od_mr1 = vr1_mv / 1e3 / od_mr1_v
+let drop_od_mr2 = vr2_mv / 1e3 / od_mr2_v
+print vr1_mv vr2_mv od_mr1_v od_mr2_v drop_od_mr1 drop_od_mr2
+
+* vds/vdsat of every resistor device, worst of each stack
+let vds_vdsat_mr1 = 0
+let vds_vdsat_mr2 = 0
+let ratio = @m.xcore.xbmult.xmr1a.msky130_fd_pr__nfet_01v8[vds] / @m.xcore.xbmult.xmr1a.msky130_fd_pr__nfet_01v8[vdsat]
+let vds_vdsat_mr1 = (vds_vdsat_mr1 + ratio + abs(vds_vdsat_mr1 - ratio)) / 2
+let ratio = @m.xcore.xbmult.xmr1b.msky130_fd_pr__nfet_01v8[vds] / @m.xcore.xbmult.xmr1b.msky130_fd_pr__nfet_01v8[vdsat]
+let vds_vdsat_mr1 = (vds_vdsat_mr1 + ratio + abs(vds_vdsat_mr1 - ratio)) / 2
+let ratio = @m.xcore.xbmult.xmr1c.msky130_fd_pr__nfet_01v8[vds] / @m.xcore.xbmult.xmr1c.msky130_fd_pr__nfet_01v8[vdsat]
+let vds_vdsat_mr1 = (vds_vdsat_mr1 + ratio + abs(vds_vdsat_mr1 - ratio)) / 2
+let ratio = @m.xcore.xbmult.xmr1d.msky130_fd_pr__nfet_01v8[vds] / @m.xcore.xbmult.xmr1d.msky130_fd_pr__nfet_01v8[vdsat]
+let vds_vdsat_mr1 = (vds_vdsat_mr1 + ratio + abs(vds_vdsat_mr1 - ratio)) / 2
+let ratio = @m.xcore.xbmult.xmr1e.msky130_fd_pr__nfet_01v8[vds] / @m.xcore.xbmult.xmr1e.msky130_fd_pr__nfet_01v8[vdsat]
+let vds_vdsat_mr1 = (vds_vdsat_mr1 + ratio + abs(vds_vdsat_mr1 - ratio)) / 2
+let ratio = @m.xcore.xtlbias.xmr2a.msky130_fd_pr__nfet_01v8[vds] / @m.xcore.xtlbias.xmr2a.msky130_fd_pr__nfet_01v8[vdsat]
+let vds_vdsat_mr2 = (vds_vdsat_mr2 + ratio + abs(vds_vdsat_mr2 - ratio)) / 2
+let ratio = @m.xcore.xtlbias.xmr2b.msky130_fd_pr__nfet_01v8[vds] / @m.xcore.xtlbias.xmr2b.msky130_fd_pr__nfet_01v8[vdsat]
+let vds_vdsat_mr2 = (vds_vdsat_mr2 + ratio + abs(vds_vdsat_mr2 - ratio)) / 2
+let ratio = @m.xcore.xtlbias.xmr2c.msky130_fd_pr__nfet_01v8[vds] / @m.xcore.xtlbias.xmr2c.msky130_fd_pr__nfet_01v8[vdsat]
+let vds_vdsat_mr2 = (vds_vdsat_mr2 + ratio + abs(vds_vdsat_mr2 - ratio)) / 2
+let ratio = @m.xcore.xtlbias.xmr2d.msky130_fd_pr__nfet_01v8[vds] / @m.xcore.xtlbias.xmr2d.msky130_fd_pr__nfet_01v8[vdsat]
+let vds_vdsat_mr2 = (vds_vdsat_mr2 + ratio + abs(vds_vdsat_mr2 - ratio)) / 2
+let ratio = @m.xcore.xtlbias.xmr2e.msky130_fd_pr__nfet_01v8[vds] / @m.xcore.xtlbias.xmr2e.msky130_fd_pr__nfet_01v8[vdsat]
+let vds_vdsat_mr2 = (vds_vdsat_mr2 + ratio + abs(vds_vdsat_mr2 - ratio)) / 2
+print vds_vdsat_mr1 vds_vdsat_mr2
+
+* mirror outputs and the devices that must stay saturated
+let vsd_mp1 = v(vdd) - v(xcore.ngate)
+let vsd_mp4 = v(vdd) - v(xcore.xtlbias.a)
+let vsd_mp6 = v(vdd) - v(xcore.xtlbias.b)
+let vsd_mp7 = v(vdd) - v(vcore)
+let vds_ms1 = v(xcore.xtlbias.s1)
+let vds_ms2 = v(xcore.xtlbias.s2)
+let vds_mb = v(ibias)
+let vds_m5 = v(xcore.xtlbias.a) - v(xcore.xtlbias.s2)
+let vds_m2_upper = v(xcore.pgate) - v(xcore.xbmult.m2mid)
+print vsd_mp1 vsd_mp4 vsd_mp6 vsd_mp7 vds_ms1 vds_ms2 vds_mb vds_m5 vds_m2_upper
+let headroom_min_v = vsd_mp1
+foreach name vsd_mp4 vsd_mp6 vsd_mp7 vds_ms1 vds_ms2 vds_mb vds_m5 vds_m2_upper
+  let headroom_min_v = (headroom_min_v + $name - abs(headroom_min_v - $name)) / 2
+end
+print headroom_min_v
+
+* gm/Id near 1/(n VT) means weak inversion
+let gmid_m1 = @m.xcore.xbmult.xm1.msky130_fd_pr__nfet_01v8[gm] / @m.xcore.xbmult.xm1.msky130_fd_pr__nfet_01v8[id]
+let gmid_m4 = @m.xcore.xtlbias.xm4.msky130_fd_pr__nfet_01v8[gm] / @m.xcore.xtlbias.xm4.msky130_fd_pr__nfet_01v8[id]
+let gmid_m6 = @m.xcore.xtlbias.xm6.msky130_fd_pr__nfet_01v8[gm] / @m.xcore.xtlbias.xm6.msky130_fd_pr__nfet_01v8[id]
+let gmid_m7 = @m.xcore.xtlbias.xm7.msky130_fd_pr__nfet_01v8[gm] / @m.xcore.xtlbias.xm7.msky130_fd_pr__nfet_01v8[id]
+let gmid_mp7 = @m.xcore.xtlbias.xmp7.msky130_fd_pr__pfet_01v8[gm] / @m.xcore.xtlbias.xmp7.msky130_fd_pr__pfet_01v8[id]
+print gmid_m1 gmid_m4 gmid_m6 gmid_m7 gmid_mp7
+
+* startup after release
+let kick_v = v(xcore.xstartup.kick)
+let inject_pa = 1e12 * @m.xcore.xstartup.xmsi.msky130_fd_pr__nfet_01v8[id]
+let pullup_pa = 1e12 * @m.xcore.xstartup.xmsp2.msky130_fd_pr__pfet_01v8[id]
+print kick_v inject_pa pullup_pa
+.endc
+
+.end

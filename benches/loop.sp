@@ -1,0 +1,53 @@
+* loop: buffer loop gain by a Tian probe at vref, into 20 pF and {iload}
+* The blocks are placed here as in the macro's top, with the probe between the buffer's output and vref.
+.include cells/amitrimref.spice
+.param code=16
+.param iload=0
+.param probe_v=1
+.param probe_i=0
+
+vsup vdd 0 {vdd}
+xcore vdd 0 vcore ibias refcore
+xbuf vdd 0 vcore fb vbuf ibias buffer
+xladder vdd 0 vref fb t0 t1 t2 t3 t4 ladder
+cwire_vcore vcore 0 10f
+cwire_ibias ibias 0 10f
+cwire_fb fb 0 5f
+vprobe vbuf vref dc 0 ac {probe_v}
+iprobe 0 vref dc 0 ac {probe_i}
+cload vref 0 20p
+iload vref 0 {iload}
+
+vcode0 code0 0 {vdd*(floor(code/1)-2*floor(code/2))}
+vcode1 code1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vcode2 code2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vcode3 code3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vcode4 code4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+rcode0 code0 t0 10k
+rcode1 code1 t1 10k
+rcode2 code2 t2 10k
+rcode3 code3 t3 10k
+rcode4 code4 t4 10k
+
+.control
+set trim_core = vcore
+.include benches/trim.inc
+
+* voltage injection, then current injection, on one trimmed circuit
+ac dec 20 10 100meg
+let tv = -v(vbuf) / v(vref)
+alterparam probe_v=0
+alterparam probe_i=1
+reset
+ac dec 20 10 100meg
+let ti = -i(vprobe) / (i(vprobe) + 1)
+let loop_gain = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+let loop_phase = 180 / pi * cph(loop_gain)
+let dc_gain_db = vdb(loop_gain)[0]
+meas ac ugf when vdb(loop_gain)=0 fall=1
+meas ac phase_at_ugf find loop_phase when vdb(loop_gain)=0 fall=1
+let pm_deg = 180 + phase_at_ugf
+let ugf_khz = ugf / 1e3
+print pm_deg ugf_khz dc_gain_db
+.endc
+.end

@@ -1,0 +1,18 @@
+* startup: 100 us supply ramp from zero, output within 1% of its final value
+.include benches/fixture.inc
+vsup vdd 0 dc {vdd} pwl(0 0 100u {vdd})
+
+.control
+.include benches/trim.inc
+
+* the transient starts from the ramp's zero volts, so every node starts at zero current
+tran 1u 2m
+meas tran v_end avg v(vref) from=1.9m to=2m
+let late = time * (abs(v(vref) - v_end) gt 0.01 * v_end)
+let settle_us = vecmax(late) * 1e6
+meas tran t_rise when v(vref)=0.9*v_end cross=1
+let rise_us = t_rise * 1e6
+let vfinal = v_end
+print settle_us rise_us vfinal
+.endc
+.end

@@ -1,0 +1,17 @@
+* startup_slow: 100 ms battery ramp, where the ramp itself injects almost nothing
+.include benches/fixture.inc
+vsup vdd 0 dc {vdd} pwl(0 0 100m {vdd})
+
+.control
+.include benches/trim.inc
+
+op
+let vtrimmed = v(vref)
+set startup_trimmed = "$&vtrimmed"
+tran 20u 120m
+meas tran vend avg v(vref) from=115m to=120m
+let error_pct = 100 * (vend - $startup_trimmed) / $startup_trimmed
+meas tran vcore_end avg v(xdut.vcore) from=115m to=120m
+print error_pct vcore_end
+.endc
+.end

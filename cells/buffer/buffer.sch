@@ -1,0 +1,205 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -900 -640 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -900 -600 0 0 {name=p2 lab=vss}
+C {ipin.sym} -900 -560 0 0 {name=p3 lab=inp}
+C {ipin.sym} -900 -520 0 0 {name=p4 lab=inn}
+C {opin.sym} -900 -480 0 0 {name=p5 lab=out}
+C {iopin.sym} -900 -440 0 0 {name=p6 lab=ibias}
+T {bias mirror} -620 -440 0 0 0.3 0.3 {}
+T {first stage} 160 -440 0 0 0.3 0.3 {}
+T {class-AB output} 700 -440 0 0 0.3 0.3 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} -600 -300 0 0 {name=Mbias L=10 W=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -580 -330 0 1 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -620 -300 0 0 {name=l2 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} -580 -270 0 1 {name=l3 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} -580 -300 0 1 {name=l4 sig_type=std_logic lab=vdd}
+T {4 units of 20 nA. Standard pfet because
+Msource_gate is left with only 0.2 V of VSD
+at ff 70 C, where lvt has three times the gds} -620 -250 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} -340 -300 0 0 {name=Msource_stack L=10 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -320 -330 0 1 {name=l5 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -360 -300 0 0 {name=l6 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} -320 -270 0 1 {name=l7 sig_type=std_logic lab=bias_n}
+C {lab_pin.sym} -320 -300 0 1 {name=l8 sig_type=std_logic lab=vdd}
+T {2 units, 40 nA into
+the nMOS stack} -360 -190 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} -80 -300 0 0 {name=Msource_gate L=10 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -60 -330 0 1 {name=l9 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -100 -300 0 0 {name=l10 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} -60 -270 0 1 {name=l11 sig_type=std_logic lab=gate_p}
+C {lab_pin.sym} -60 -300 0 1 {name=l12 sig_type=std_logic lab=vdd}
+T {1 unit feeds the floating pair.
+A small floating current loads
+gate_p less and keeps gain} -100 -190 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 -300 0 0 {name=Mload_diode L=10 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 200 -330 0 1 {name=l13 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 160 -300 0 0 {name=l14 sig_type=std_logic lab=load}
+C {lab_pin.sym} 200 -270 0 1 {name=l15 sig_type=std_logic lab=load}
+C {lab_pin.sym} 200 -300 0 1 {name=l16 sig_type=std_logic lab=vdd}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 -300 0 0 {name=Mload_out L=10 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 460 -330 0 1 {name=l17 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 -300 0 0 {name=l18 sig_type=std_logic lab=load}
+C {lab_pin.sym} 460 -270 0 1 {name=l19 sig_type=std_logic lab=gate_p}
+C {lab_pin.sym} 460 -300 0 1 {name=l20 sig_type=std_logic lab=vdd}
+T {lvt so the cascode diode fits below it.
+W=8 has the lowest lvt gds at 0.2 V VSD} 160 -250 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 180 -100 0 0 {name=Mcasc_n L=3 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 200 -130 0 1 {name=l21 sig_type=std_logic lab=load}
+C {lab_pin.sym} 160 -100 0 0 {name=l22 sig_type=std_logic lab=load}
+C {lab_pin.sym} 200 -70 0 1 {name=l23 sig_type=std_logic lab=drain_n}
+C {lab_pin.sym} 200 -100 0 1 {name=l24 sig_type=std_logic lab=vss}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 -100 0 0 {name=Mcasc_p L=3 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 460 -130 0 1 {name=l25 sig_type=std_logic lab=gate_p}
+C {lab_pin.sym} 420 -100 0 0 {name=l26 sig_type=std_logic lab=load}
+C {lab_pin.sym} 460 -70 0 1 {name=l27 sig_type=std_logic lab=drain_p}
+C {lab_pin.sym} 460 -100 0 1 {name=l28 sig_type=std_logic lab=vss}
+T {gates on load, one VSG below vdd, so the pair
+and the cascodes stay saturated from ss 0 C
+at 5 uA to ff 70 C. Wide for a low VGS} 160 -50 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 180 100 0 0 {name=Mpair_n L=5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 200 70 0 1 {name=l29 sig_type=std_logic lab=drain_n}
+C {lab_pin.sym} 160 100 0 0 {name=l30 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 200 130 0 1 {name=l31 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 200 100 0 1 {name=l32 sig_type=std_logic lab=vss}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 100 0 0 {name=Mpair_p L=5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 460 70 0 1 {name=l33 sig_type=std_logic lab=drain_p}
+C {lab_pin.sym} 420 100 0 0 {name=l34 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 460 130 0 1 {name=l35 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 460 100 0 1 {name=l36 sig_type=std_logic lab=vss}
+T {lvt pair leaves the tail 0.1 V more VDS than
+nfet_01v8 with vcore near 0.65 V. Gate area
+kept small because inn sits on the 2 to 5 MOhm tap} 160 150 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 300 320 0 0 {name=Mtail L=6 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 290 0 1 {name=l37 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 280 320 0 0 {name=l38 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 320 350 0 1 {name=l39 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 320 0 1 {name=l40 sig_type=std_logic lab=vss}
+T {2 units, 40 nA, sets gm1
+and the slew rate} 280 370 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} -340 100 0 0 {name=Mndiode_high L=6 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -320 70 0 1 {name=l41 sig_type=std_logic lab=bias_n}
+C {lab_pin.sym} -360 100 0 0 {name=l42 sig_type=std_logic lab=bias_n}
+C {lab_pin.sym} -320 130 0 1 {name=l43 sig_type=std_logic lab=nref}
+C {lab_pin.sym} -320 100 0 1 {name=l44 sig_type=std_logic lab=vss}
+
+C {sky130_fd_pr/nfet_01v8.sym} -340 320 0 0 {name=Mndiode_low L=6 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -320 290 0 1 {name=l45 sig_type=std_logic lab=nref}
+C {lab_pin.sym} -360 320 0 0 {name=l46 sig_type=std_logic lab=nref}
+C {lab_pin.sym} -320 350 0 1 {name=l47 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -320 320 0 1 {name=l48 sig_type=std_logic lab=vss}
+T {nMOS loop diodes, 2 units each at 40 nA.
+The lower one also biases every sink} -360 370 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -300 0 0 {name=Mpdiode_high L=2.5 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 -330 0 1 {name=l49 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 680 -300 0 0 {name=l50 sig_type=std_logic lab=stack_p}
+C {lab_pin.sym} 720 -270 0 1 {name=l51 sig_type=std_logic lab=stack_p}
+C {lab_pin.sym} 720 -300 0 1 {name=l52 sig_type=std_logic lab=vdd}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -100 0 0 {name=Mpdiode_low L=2.5 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 -130 0 1 {name=l53 sig_type=std_logic lab=stack_p}
+C {lab_pin.sym} 680 -100 0 0 {name=l54 sig_type=std_logic lab=bias_p}
+C {lab_pin.sym} 720 -70 0 1 {name=l55 sig_type=std_logic lab=bias_p}
+C {lab_pin.sym} 720 -100 0 1 {name=l56 sig_type=std_logic lab=vdd}
+T {pMOS loop diodes, 2 units each at 40 nA.
+Body on vdd like Mfloat_p, so both
+see the same body effect} 680 -50 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 700 320 0 0 {name=Msink_stack L=6 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 290 0 1 {name=l57 sig_type=std_logic lab=bias_p}
+C {lab_pin.sym} 680 320 0 0 {name=l58 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 720 350 0 1 {name=l59 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 720 320 0 1 {name=l60 sig_type=std_logic lab=vss}
+T {2 units, 40 nA under
+the pMOS stack} 680 370 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 -300 0 0 {name=Mout_p L=2.5 W=4 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 980 -330 0 1 {name=l61 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 940 -300 0 0 {name=l62 sig_type=std_logic lab=gate_p}
+C {lab_pin.sym} 980 -270 0 1 {name=l63 sig_type=std_logic lab=out}
+C {lab_pin.sym} 980 -300 0 1 {name=l64 sig_type=std_logic lab=vdd}
+T {5 units: (40 nA)^2 / 10 nA x 5/4 gives
+about 200 nA of quiescent current} 940 -250 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 -100 0 0 {name=Mfloat_p L=2.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 980 -130 0 1 {name=l65 sig_type=std_logic lab=gate_p}
+C {lab_pin.sym} 940 -100 0 0 {name=l66 sig_type=std_logic lab=bias_p}
+C {lab_pin.sym} 980 -70 0 1 {name=l67 sig_type=std_logic lab=gate_n}
+C {lab_pin.sym} 980 -100 0 1 {name=l68 sig_type=std_logic lab=vdd}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1220 -100 0 0 {name=Mfloat_n L=6 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1240 -130 0 1 {name=l69 sig_type=std_logic lab=gate_p}
+C {lab_pin.sym} 1200 -100 0 0 {name=l70 sig_type=std_logic lab=bias_n}
+C {lab_pin.sym} 1240 -70 0 1 {name=l71 sig_type=std_logic lab=gate_n}
+C {lab_pin.sym} 1240 -100 0 1 {name=l72 sig_type=std_logic lab=vss}
+T {floating pair, 1 unit each,
+shares the 20 nA of Msource_gate} 940 -50 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 960 320 0 0 {name=Mout_n L=6 W=4 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 290 0 1 {name=l73 sig_type=std_logic lab=out}
+C {lab_pin.sym} 940 320 0 0 {name=l74 sig_type=std_logic lab=gate_n}
+C {lab_pin.sym} 980 350 0 1 {name=l75 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 320 0 1 {name=l76 sig_type=std_logic lab=vss}
+T {5 units, the same ratio
+as the pMOS side} 940 370 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1220 320 0 0 {name=Msink_gate L=6 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1240 290 0 1 {name=l77 sig_type=std_logic lab=gate_n}
+C {lab_pin.sym} 1200 320 0 0 {name=l78 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 1240 350 0 1 {name=l79 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1240 320 0 1 {name=l80 sig_type=std_logic lab=vss}
+T {1 unit, must equal Msource_gate
+or the difference shows as offset} 1200 370 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -200 0 0 {name=Cc_p model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1500 -230 0 1 {name=l81 sig_type=std_logic lab=gate_p}
+C {lab_pin.sym} 1500 -170 0 1 {name=l82 sig_type=std_logic lab=out}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 100 0 0 {name=Cc_n model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1500 70 0 1 {name=l83 sig_type=std_logic lab=gate_n}
+C {lab_pin.sym} 1500 130 0 1 {name=l84 sig_type=std_logic lab=out}
+T {split Miller capacitors, 1.6 pF each,
+about 18 kHz of loop crossover. Bottom
+plate on out, where its parasitic is harmless} 1480 160 0 0 0.2 0.2 {}
+
+C {capa.sym} 1800 -200 0 0 {name=Cw1 value=5f m=1}
+C {lab_pin.sym} 1800 -230 0 1 {name=l85 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1800 -170 0 1 {name=l86 sig_type=std_logic lab=vss}
+T {out spans both output devices
+and both Miller capacitors} 1780 -150 0 0 0.2 0.2 {}
+
+C {capa.sym} 1800 0 0 0 {name=Cw2 value=2f m=1}
+C {lab_pin.sym} 1800 -30 0 1 {name=l87 sig_type=std_logic lab=gate_p}
+C {lab_pin.sym} 1800 30 0 1 {name=l88 sig_type=std_logic lab=vss}
+
+C {capa.sym} 1960 0 0 0 {name=Cw3 value=2f m=1}
+C {lab_pin.sym} 1960 -30 0 1 {name=l89 sig_type=std_logic lab=gate_n}
+C {lab_pin.sym} 1960 30 0 1 {name=l90 sig_type=std_logic lab=vss}
+T {output gates run to their
+Miller capacitor} 1780 50 0 0 0.2 0.2 {}
+
+C {capa.sym} 1800 200 0 0 {name=Cw4 value=3f m=1}
+C {lab_pin.sym} 1800 170 0 1 {name=l91 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 1800 230 0 1 {name=l92 sig_type=std_logic lab=vss}
+
+C {capa.sym} 1960 200 0 0 {name=Cw5 value=3f m=1}
+C {lab_pin.sym} 1960 170 0 1 {name=l93 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1960 230 0 1 {name=l94 sig_type=std_logic lab=vss}
+T {bias lines cross the cell
+to every sink and source} 1780 250 0 0 0.2 0.2 {}

@@ -1,0 +1,95 @@
+import importlib.util
+import re
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("ladder_gen", ROOT / "cells/ladder/ladder_gen.py")
+ladder_gen = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(ladder_gen)
+
+
+def rounded_gains():
+    return ladder_gen.gains(*ladder_gen.design())
+
+
+def test_spans_of_rounded_string():
+    up, down = ladder_gen.spans(rounded_gains())
+    assert up >= 10 and down >= 10
+    assert up == pytest.approx(11.9, abs=0.1)
+    assert down == pytest.approx(11.3, abs=0.1)
+
+
+def test_plus_minus_ten_percent_string_rejected():
+    ratio = (1.100 / 0.900) ** (1 / 31)
+    gain = [0.900 * ratio**code for code in range(32)]
+    up, down = ladder_gen.spans(gain)
+    assert up == pytest.approx(10.20, abs=0.01)
+    assert down == pytest.approx(9.84, abs=0.01)
+    with pytest.raises(ladder_gen.LadderError, match="span below"):
+        ladder_gen.check(gain, step=ratio)
+    with pytest.raises(ladder_gen.LadderError, match="span below"):
+        ladder_gen.design(step=ratio)
+
+
+def test_steps_within_tolerance():
+    steps = ladder_gen.steps(rounded_gains())
+    assert len(steps) == 31
+    assert all(abs(step - 0.75) <= 0.1 for step in steps)
+
+
+@pytest.mark.parametrize("code", [0, 30])
+def test_one_wide_segment_rejected(code):
+    top, segments, bottom = ladder_gen.design()
+    segments = list(segments)
+    segments[code] *= 2
+    with pytest.raises(ladder_gen.LadderError, match=f"step {code} to {code + 1}"):
+        ladder_gen.check(ladder_gen.gains(top, segments, bottom))
+
+
+def test_short_or_garbled_string_rejected():
+    with pytest.raises(ladder_gen.LadderError):
+        ladder_gen.round_segments(bottom_units=50)
+    with pytest.raises(ladder_gen.LadderError, match="31 codes"):
+        ladder_gen.check(rounded_gains()[:31])
+
+
+def test_mid_code_sets_vcore_gain():
+    assert rounded_gains()[16] == pytest.approx(1 / ladder_gen.VCORE, rel=5e-4)
+    assert ladder_gen.gains(*ladder_gen.design(vcore=0.70))[16] == pytest.approx(1 / 0.70, rel=5e-4)
+
+
+def selected_tap(text, code):
+    """Walk the switch tree from fb down through the gates that conduct at this code."""
+    gates = re.findall(r"^xg\d+_\d+ (\S+) (\S+) t(\d)(b?) t\d+b? vdd vss tgate$", text, re.M)
+    node = "fb"
+    while not node.startswith("tap"):
+        node = [child for child, parent, bit, low, in gates
+                if parent == node and ((code >> int(bit)) & 1) == (low != "b")][0]
+    return int(node[3:])
+
+
+def test_code_direction():
+    gain = rounded_gains()
+    assert all(high > low for low, high in zip(gain, gain[1:]))
+    assert max(gain) == gain[31]
+    text = ladder_gen.netlist()
+    assert [selected_tap(text, code) for code in range(32)] == list(range(32))
+    assert re.search(r"^xrbottom tap31 vss vss ", text, re.M)
+    assert re.search(r"^xrtop top tap0 vss ", text, re.M)
+
+
+def test_netlist_counts_and_ports():
+    text = ladder_gen.netlist()
+    top, segments, bottom = ladder_gen.design()
+    assert ".subckt ladder vdd vss top fb t0 t1 t2 t3 t4\n" in text
+    assert len(re.findall(r"^xg\d+_\d+ .* tgate$", text, re.M)) == 62
+    assert len(re.findall(r"^xinv\d .* inv$", text, re.M)) == 5
+    assert len(re.findall(r"^xr\S+ .* sky130_fd_pr__res_xhigh_po_0p35 ", text, re.M)) == sum(segments) + 2
+    assert re.search(r"^xfeedforward tap16 top sky130_fd_pr__cap_mim_m3_1 ", text, re.M)
+    assert " m=" not in text
+
+
+def test_committed_netlist_is_current():
+    assert (ROOT / "cells/ladder/ladder.spice").read_text() == ladder_gen.netlist()
