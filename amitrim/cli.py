@@ -26,7 +26,7 @@ def simulate(args):
     print(f"code = {result.code}")
     bench = trimsim.Bench(folder, header, cells)
     try:
-        bench.session.command(f"alterparam vdd={vdd}\nalterparam code={result.code}\nreset\noption temp={temp}\nop")
+        bench.operating_point(f"alterparam vdd={vdd}\nalterparam code={result.code}\nreset\noption temp={temp}")
         vref = bench.session.value("v(vref)")
         vcore = bench.session.value("v(xdut.vcore)")
         current = -bench.session.value("i(vsup)")

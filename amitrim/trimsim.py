@@ -39,17 +39,28 @@ class Bench:
         self.session = Session(path, folder / "trim.log", cwd=ROOT)
         self.readings = {}
 
-    def operating_point(self, code):
-        self.session.command(f"alterparam code={code}\nreset\nop")
-        vcore = self.session.value("v(xdut.vcore)")
-        vref = self.session.value("v(vref)")
-        # a failed op falls back to a transient one and may leave the core off
-        if not 0.3 < vcore < 1.2 or not 0.3 < vref < 1.6:
-            raise SpiceError(f"code {code}: vcore {vcore:.4f} V and vref {vref:.4f} V, so the core or buffer is not running")
-        return vref, vcore
+    def operating_point(self, setup):
+        """Run setup (ngspice commands), then an op that is refused unless the macro regulates."""
+        self.session.command(f"{setup}\nop")
+        if not self.regulating():
+            # The kit's behavioural poly resistors admit false operating points, which plain Newton from
+            # zero sometimes finds. Take the op again by a transient from zero, as the macro powers up.
+            self.session.command("optran 0 0 0 1u 2m 0\nop")
+        if not self.regulating():
+            vcore, feedback, vref = self.levels()
+            raise SpiceError(f"after '{setup.splitlines()[0]}': vcore {vcore:.4f} V, fb {feedback:.4f} V and "
+                             f"vref {vref:.4f} V, so the core is off or the loop is out of regulation")
+
+    def levels(self):
+        return tuple(self.session.value(f"v({node})") for node in ("xdut.vcore", "xdut.fb", "vref"))
+
+    def regulating(self):
+        vcore, feedback, vref = self.levels()
+        return 0.3 < vcore < 1.2 and 0.5 < vref < 1.6 and abs(feedback - vcore) < 0.01
 
     def measure(self, code):
-        vref, _ = self.operating_point(code)
+        self.operating_point(f"alterparam code={code}\nreset")
+        vref = self.levels()[2]
         self.readings.setdefault(code, vref)
         return vref
 
@@ -63,7 +74,8 @@ def run(folder, header, netlist, log=print):
         result = trim.search(bench.measure)
         ends = {code: bench.measure(code) for code in (0, 16, 31)}
         # one die throughout: a repeated code must read exactly what it read first
-        again = bench.operating_point(trim.FIRST[0])[0]
+        bench.operating_point(f"alterparam code={trim.FIRST[0]}\nreset")
+        again = bench.levels()[2]
         if abs(again - result.readings[trim.FIRST[0]]) > 1e-6:
             raise SpiceError(f"code {trim.FIRST[0]} read {result.readings[trim.FIRST[0]]:.7f} V and then {again:.7f} V, "
                              "so the circuit changed within one run")

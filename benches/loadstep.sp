@@ -5,6 +5,7 @@ istep vref 0 pwl(0 0 100u 0 100.01u 5u)
 
 .control
 .include benches/trim.inc
+.include benches/op.inc
 
 tran 0.1u 500u
 meas tran vbefore avg v(vref) from=80u to=100u

@@ -1,9 +1,13 @@
 * startup: 100 us supply ramp from zero, output within 1% of its final value
 .include benches/fixture.inc
-vsup vdd 0 dc {vdd} pwl(0 0 100u {vdd})
+* flat while the trim runs, then a ramp from zero
+.param ramp_from={vdd}
+vsup vdd 0 dc {vdd} pwl(0 {ramp_from} 100u {vdd})
 
 .control
 .include benches/trim.inc
+alterparam ramp_from=0
+reset
 
 * the transient starts from the ramp's zero volts, so every node starts at zero current
 tran 1u 2m

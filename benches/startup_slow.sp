@@ -1,13 +1,16 @@
 * startup_slow: 100 ms battery ramp, where the ramp itself injects almost nothing
 .include benches/fixture.inc
-vsup vdd 0 dc {vdd} pwl(0 0 100m {vdd})
+* flat while the trim runs, then a ramp from zero
+.param ramp_from={vdd}
+vsup vdd 0 dc {vdd} pwl(0 {ramp_from} 100m {vdd})
 
 .control
 .include benches/trim.inc
-
-op
+.include benches/op.inc
 let vtrimmed = v(vref)
 set startup_trimmed = "$&vtrimmed"
+alterparam ramp_from=0
+reset
 tran 20u 120m
 meas tran vend avg v(vref) from=115m to=120m
 let error_pct = 100 * (vend - $startup_trimmed) / $startup_trimmed

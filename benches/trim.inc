@@ -1,9 +1,6 @@
 * production trim at 27 C and 1.8 V, as the tester does it
 * The step comes from codes 8 and 24, then the nearest code and one either side are read.
 * The deck defines .param code, drives the code pins from it, and names its supply node vdd.
-if $?trim_core = 0
-  set trim_core = xdut.vcore
-end
 op
 let trim_supply = v(vdd)
 set trim_corner_vdd = "$&trim_supply"
@@ -12,14 +9,14 @@ alterparam vdd=1.8
 alterparam code=8
 reset
 option temp=27
-op
+.include benches/op.inc
 let trim_reading = v(vref)
 set trim_v8 = "$&trim_reading"
 
 alterparam code=24
 reset
 option temp=27
-op
+.include benches/op.inc
 let trim_reading = v(vref)
 set trim_v24 = "$&trim_reading"
 if $trim_v24 le $trim_v8
@@ -44,10 +41,7 @@ foreach trim_offset -1 0 1
   alterparam code=$trim_code
   reset
   option temp=27
-  op
-  if v($trim_core) lt 0.3
-    echo Error: trim: the core is not running at code $trim_code
-  end
+  .include benches/op.inc
   let trim_miss = abs(v(vref) - 1)
   if trim_miss lt $trim_error
     set trim_error = "$&trim_miss"

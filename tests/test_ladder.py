@@ -86,7 +86,7 @@ def test_netlist_counts_and_ports():
     assert ".subckt ladder vdd vss top fb t0 t1 t2 t3 t4\n" in text
     assert len(re.findall(r"^xg\d+_\d+ .* tgate$", text, re.M)) == 62
     assert len(re.findall(r"^xinv\d .* inv$", text, re.M)) == 5
-    assert len(re.findall(r"^xr\S+ .* sky130_fd_pr__res_xhigh_po_0p35 ", text, re.M)) == sum(segments) + 2
+    assert len(re.findall(r"^xr\S+ .* sky130_fd_pr__res_xhigh_po_0p35 ", text, re.M)) == len(segments) + 2
     assert re.search(r"^xfeedforward tap16 top sky130_fd_pr__cap_mim_m3_1 ", text, re.M)
     assert " m=" not in text
 
