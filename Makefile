@@ -42,7 +42,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: test pytest signoff
 test: pytest signoff
 
-pytest:
+pytest: netlist
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist

@@ -46,3 +46,34 @@ def devices(path, model="sky130_fd_pr__nfet_01v8"):
             raise ValueError(f"{path}: {words[0]} has no plain W and L")
         found[words[0]] = (float(sizes["w"]), float(sizes["l"]))
     return found
+
+
+CORE_DEVICES = ("XMR1", "XMR2", "XM4")
+
+
+def is_core_device(name):
+    upper = name.upper()
+    return upper == "XM4" or upper.startswith(CORE_DEVICES[:2])
+
+
+def core_bins(paths):
+    """{device: bin} for the MOS resistor stacks and M4, read from the core's leaf netlists."""
+    bins = kit_bins()
+    found = {}
+    for path in paths:
+        for name, (width, length) in devices(path).items():
+            if is_core_device(name):
+                found[name] = bin_of(width, length, bins)
+    return found
+
+
+def check_core(paths):
+    """Refuse a core whose resistors and M4 do not share one model bin, since their thresholds must match."""
+    found = core_bins(paths)
+    missing = [prefix for prefix in CORE_DEVICES if not any(name.upper().startswith(prefix) for name in found)]
+    if missing:
+        raise ValueError(f"no {', '.join(missing)} device in {', '.join(map(str, paths))}")
+    if len(set(found.values())) != 1:
+        raise ValueError("MR1, MR2 and M4 fall in different model bins: " +
+                         ", ".join(f"{name} in bin {index}" for name, index in sorted(found.items())))
+    return found
