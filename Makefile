@@ -19,10 +19,13 @@ build/netlist/%.spice: %.sch
 	xschem -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' --rcfile $(XSCHEMRC) -o $(@D) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
 
-# ladder string, typed out by its script
-.PHONY: ladder
+# regular netlists and sheets, typed out by their scripts
+.PHONY: ladder sheets
 ladder:
 	$(PYTHON) cells/ladder/ladder_gen.py
+
+sheets:
+	$(PYTHON) cells/refcore/refcore_sheets.py
 
 # the macro at one corner, after the production trim
 .PHONY: sim trim trim-tester

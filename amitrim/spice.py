@@ -1,4 +1,4 @@
-"""Corner headers for the kit's combined models, and ngspice runs in batch or as one live session."""
+"""Corner headers for the kit's combined models, and one live ngspice session."""
 
 import os
 import re
@@ -9,7 +9,6 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # process corner -> passive corner, as the specification pairs them
 PASSIVES = {"tt": "typ", "ss": "high", "ff": "low", "sf": "typ", "fs": "typ"}
-TEMP_RANGE = (-40.0, 125.0)
 VDD_RANGE = (1.5, 1.95)
 
 
@@ -88,22 +87,6 @@ def environment():
 
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small|"
                    r"no such command|^Undefined parameter|Unable to open input file|Too (few|many) parameters", re.M)
-
-
-def run_batch(deck, folder, minutes=30):
-    """Run a whole deck in batch mode. Returns the log; any ngspice error raises."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "deck.sp"
-    path.write_text(deck)
-    done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", str(path)], cwd=folder, env=environment(),
-                          capture_output=True, text=True, timeout=minutes * 60)
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    if done.returncode or ERROR.search(log):
-        first = ERROR.search(log)
-        raise SpiceError(f"ngspice failed ({first[0].strip() if first else f'exit {done.returncode}'}); see {folder / 'run.log'}")
-    return log
 
 
 class Session:

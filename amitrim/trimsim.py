@@ -6,12 +6,11 @@ from . import trim
 from .spice import ROOT, Session, SpiceError
 
 TOP = ROOT / "cells/amitrimref.spice"
+CODES = ROOT / "benches/codes.inc"
 
 
 def deck(header, netlist):
     """A trim deck around the whole macro. header and netlist are files to include."""
-    bits = "\n".join(f"vcode{bit} code{bit} 0 {{vdd*(floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)}))}}\n"
-                     f"rcode{bit} code{bit} t{bit} 10k" for bit in range(5))
     return f"""* amitrimref production trim
 .include {header}
 .include {netlist}
@@ -21,9 +20,7 @@ def deck(header, netlist):
 vsup vdd 0 {{vdd}}
 xdut vdd 0 vref t0 t1 t2 t3 t4 amitrimref
 cload vref 0 20p
-
-* code pins through the tester's source resistance
-{bits}
+.include {CODES}
 .end
 """
 

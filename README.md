@@ -1,0 +1,91 @@
+# amitrimref
+
+amitrimref is a trimmed 1.000 V nanopower voltage reference for the power-management unit of a battery chip, on SKY130 with 1.8 V devices. It runs from 1.5 V to 1.95 V over 0 C to 70 C, draws about 0.6 uA, and stays on in sleep to feed the PMU's LDO error amplifier and brown-out comparator.
+
+Its core is a resistorless threshold-voltage reference of subthreshold MOSFETs with MOS resistors (Ueno, Hirose, Asai and Amemiya, "CMOS Voltage Reference Based on the Threshold Voltage of a MOSFET", SSDM 2007, section II). The core settles near 0.75 V, the threshold voltage of the nfet extrapolated to 0 K. A class-AB buffer lifts it to 1.000 V through a 32-tap res_xhigh_po ladder, and one production trim at 27 C and 1.8 V removes the process shift of the core and the buffer's offset.
+
+```
+          vdd
+           |
+ +---------+----------+                  +-----------------+
+ | refcore            |  vcore           | buffer          |  vref
+ |  startup           |----------------->|+ Miller OTA     |-----+----> 1.000 V, 20 pF, 0 to 5 uA
+ |  bmult   (MR1)     |  ibias (4 IP)    |- class-AB out   |     |
+ |  tlbias  (MR2)     |----------------->|                 |     |
+ +--------------------+                  +--------^--------+     |
+                                                  | fb           |
+                                         +--------+--------------+--+
+                                         | ladder: res_xhigh_po     |
+                          t4..t0 ------->|  32 taps, 5-level tree   |
+                                         +--------------------------+
+```
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd | supply | 1.5 V to 1.95 V |
+| vss | ground | substrate and return |
+| vref | output | 1.000 V after trim, sources 0 to 5 uA into 20 pF |
+| t4 to t0 | input | static trim code at CMOS levels of vdd, 31 gives the highest output |
+
+## Results
+
+RESULTS
+
+## Blocks
+
+| Block | Ports | Source |
+|---|---|---|
+| refcore | vdd vss vcore ibias | cells/refcore: startup, bmult and tlbias as xschem sheets (typed out by refcore_sheets.py), refcore.spice above them |
+| buffer | vdd vss inp inn out ibias | cells/buffer/buffer.sch |
+| ladder | vdd vss top fb t0 t1 t2 t3 t4 | cells/ladder: tgate and inv sheets, ladder.spice typed out by ladder_gen.py |
+| amitrimref | vdd vss vref t0 t1 t2 t3 t4 | cells/amitrimref.spice |
+
+The core runs five branches of IP (about 19 nA at tt and 27 C) and sinks 4 IP from the buffer's bias pin. Every device but the MOS resistors is in weak inversion. MR1 and MR2 are stacks of five equal nfet_01v8 (W 1.2 um, L 10 um) in deep triode with their gates at vcore, in the same model bin as M4. The buffer is a two-stage Miller OTA with an nMOS input pair and a Monticelli class-AB output whose pMOS side is all pfet_01v8_lvt. The ladder steps the output by 0.75% a code, so it spans 11.9% above and 11.3% below the mid-scale code 16.
+
+## Trim
+
+The trim reads the output at codes 8 and 24, takes the ratio per code, picks the code nearest 1.000 V, reads one code either side and keeps the nearest. It runs on the transistor circuit (`make trim`) or from tester readings (`make trim-tester`). A readings file holds one `code,volts` pair a line, with an optional `code,volts` header. A missing, garbled, out-of-range or non-monotonic file is refused with the line at fault, and a file that lacks a code the search needs is answered with the codes to measure next:
+
+```
+$ make trim-tester CSV=tests/cases/tester_first_pass.csv
+tests/cases/tester_first_pass.csv: readings needed at code 19, 20, 21; measure them and add them to the file
+```
+
+## Using it
+
+On a fresh machine of this kind (the SKY130 kit in `$PDK_ROOT`, ngspice, xschem and signoff installed), two commands set everything up:
+
+```
+python3 -m pip install -r requirements.txt && make sim
+make test
+```
+
+| Command | What it does |
+|---|---|
+| `make sim CORNER=ss TEMP=0 VDD=1.5` | trims at 27 C and 1.8 V on that process corner, then prints vref, vcore and the supply current at the asked temperature and supply (defaults tt, 27, 1.8) |
+| `make trim CORNER=ff` | the production trim on the transistor circuit: readings, code and trimmed output |
+| `make trim-tester CSV=meas.csv` | the same from tester readings |
+| `make test` | the project's tests, then `signoff run` on every configuration in signoff/ |
+| `make netlist` | xschem netlists of every sheet, into build/netlist |
+| `make ladder`, `make sheets` | type out cells/ladder/ladder.spice and the core's sheets again |
+
+Corners for `make sim` and `make trim` are tt, ss, ff, sf and fs; ss takes the kit's high resistor and capacitor corner and ff the low one. `make pex`, `make model`, `make yield` and `make datasheet` are not built yet and stop with an error.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off tool installed on this machine (`signoff help`). `make test` runs `signoff run signoff/amitrimref.toml`, which simulates every bench at the specification's corners and mismatch samples and holds each figure to the locked limits in signoff/amitrimref.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on the items in signoff/pending, which CI prints, and nothing is released while a binding row stands there.
+
+CPU
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| cells | the circuits |
+| benches | the whole-macro testbenches that signoff runs, and block decks in benches/blocks |
+| amitrim | the trim search, the tester readings, and the ngspice driver behind `make sim` and `make trim` |
+| signoff | the sign-off configuration, its locked limits and the pending list |
+| tests | pytest tests of the trim search, the ladder script and the core's model bins, with their cases and the planted faults |
+| doc | design review and design failures |
