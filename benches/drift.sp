@@ -28,6 +28,7 @@ set drift_sum = 0
 foreach drift_temp 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70
   option temp=$drift_temp
   .include benches/op.inc
+  optran 1 1 1 100n 10u 0
   let drift_now = v(vref)
   let drift_high = ($drift_max + drift_now + abs($drift_max - drift_now)) / 2
   let drift_low = ($drift_min + drift_now - abs($drift_min - drift_now)) / 2

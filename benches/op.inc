@@ -2,6 +2,8 @@
 * The kit's behavioural poly resistors admit false operating points far from any physical state,
 * and plain Newton from zero sometimes lands in one. Such a point is refused and the op is taken
 * again by a transient from zero (ngspice's optran), the way the macro really powers up.
+* The optran setting stays on for the analysis that follows, which solves its own operating point.
+* A loop of checked points turns it back to ngspice's default (optran 1 1 1 100n 10u 0) at each step.
 if $?check_core = 0
   set check_core = xdut.vcore
   set check_fb = xdut.fb

@@ -33,8 +33,8 @@ Findings of the first review
      - high
      - The pMOS side of the class-AB loop is pfet_01v8_lvt, never mixed with standard devices.
        Headroom is checked as 2 VSGp + VDS(sink) and 2 VGSn + VSD(source) below vdd.
-     - The line bench prints margin_pstack_mv and margin_nstack_mv at 1.5 V at every corner; the
-       loop bench runs at the slow corner with no load.
+     - The line bench prints margin_pstack_mv and margin_nstack_mv at 1.5 V, at 27 C and at 0 C, at
+       every corner; the loop bench runs at the slow corner with no load.
      - met
    * - 3
      - A pMOS mirror one VSG above vcore, or a cascode there, needs 1.6 V or more.
@@ -42,7 +42,7 @@ Findings of the first review
      - No cascode above vcore. No branch stacks a pMOS diode on an nMOS diode, and every mirror
        output keeps 0.1 V of VSD.
      - The line bench prints margin_core_mv (the smallest mirror VSD and sink VDS less 0.1 V) at
-       1.5 V at every corner, and the line row runs at every corner.
+       1.5 V, at 27 C and at 0 C, at every corner, and the line row runs at every corner.
      - met
    * - 4
      - A model that runs its own trim search can pick a neighbouring code and miss the transistors

@@ -30,3 +30,4 @@ Each failure met while designing, with its cause and the fix. Block figures come
 - **Plain operating points landed in false states** at a few codes and corners (for example code 17 at tt: fb at -0.58 V and vref at the supply). In them a short string piece carries over 100 V, where the kit's field term turns its resistance negative. ngspice reports such a point as converged. Every operating point is now refused unless the core runs and fb is within 10 mV of vcore, and is then taken again by ngspice's transient operating point (optran) from zero, which follows the macro's real power-up.
 - **A dc sweep of temperature gave false states at 4 of 29 points**, since each point of a temperature sweep is solved again from zero. The drift bench steps the temperature as a loop of checked operating points, and the line bench does the same for the supply.
 - **The startup benches could not take the trim's operating points** while their supply was a ramp from zero, because optran starts the supply at its ramp's first value. The supply is flat at vdd while the trim runs and starts from zero only for the ramp.
+- **A drift run at the slow corner took 148 s.** After one refused point, the optran setting stayed on for the rest of the temperature loop, so every later step became a 2 ms transient. The drift and line loops now turn ngspice's default back on after each checked point (74 s at slow).
