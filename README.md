@@ -31,7 +31,32 @@ Its core is a resistorless threshold-voltage reference of subthreshold MOSFETs w
 
 ## Results
 
-RESULTS
+Every figure below comes from one whole sign-off run (`signoff run signoff/amitrimref.toml`, commit 0e8e570, 2026-12-24), on the schematic of every block: the core is not drawn yet, so nothing here is from an extracted layout. Each row is the worst value over the corners and mismatch samples that the row names, after the production trim. Corners are tt (1.8 V, 27 C), slow (ss with high resistor and capacitor corners, 1.5 V, 0 C) and fast (ff with low ones, 1.95 V, 70 C). Mismatch rows take 20 fixed-seed samples at each corner they name.
+
+| Figure | Limit | Worst | Where | From |
+|---|---|---|---|---|
+| Trimmed output, tt, 27 C, 1.8 V | 0.990 V to 1.010 V | 1.0001 V | tt | schematic |
+| Trimmed output, every corner | 0.990 V to 1.010 V | 0.9972 V | slow | schematic |
+| Trimmed output, each mismatch sample | 0.990 V to 1.010 V | 1.0036 V (0.9967 V to 1.0036 V) | fast, sample 8 | schematic |
+| Untrimmed output (code 16), reported | none | 0.963 V to 1.039 V | all samples | schematic |
+| Trim range above code 16 | at least 10% | 11.87% | slow | schematic |
+| Trim range below code 16 | at least 10% | 11.30% | tt | schematic |
+| Drift, box method, 0 to 70 C | at most 150 ppm/C | 18.7 ppm/C | fast | schematic |
+| Drift, each mismatch sample (stretch) | at most 100 ppm/C | 31.8 ppm/C | tt, sample 5 | schematic |
+| Output change, 1.5 V to 1.95 V, 27 C | at most 1% | 0.285% | fast | schematic |
+| Supply current, tt, 27 C, 1.8 V, no load | at most 1.0 uA | 0.584 uA | tt | schematic |
+| Phase margin, 20 pF, 0 and 5 uA | at least 45 deg | 64.5 deg | fast, no load | schematic |
+| Settling after a 0 to 5 uA step, slow, 0 C | at most 100 us | 29.6 us (droop 167 mV) | slow | schematic |
+| Settling after a 100 us supply ramp | at most 1000 us | 171 us | slow | schematic |
+| Model against transistors | at most 2 mV | not measured | | the model is not built yet |
+
+The project adds three rows of its own, because a settling time measured against the run's own final value also passes when the output settles at a wrong level:
+
+| Figure | Limit | Worst | Where | From |
+|---|---|---|---|---|
+| Settled output after the 100 us ramp | 0.97 V to 1.03 V | 0.9954 V | slow | schematic |
+| Settled output after the load step | 0.97 V to 1.03 V | 0.9947 V | slow, 0 C | schematic |
+| Output 20 ms after a 100 ms ramp, against its trimmed level | -1% to 1% | 0.0003% | fast | schematic |
 
 ## Blocks
 
@@ -77,7 +102,20 @@ Corners for `make sim` and `make trim` are tt, ss, ff, sf and fs; ss takes the k
 
 The project needs `signoff`, the sign-off tool installed on this machine (`signoff help`). `make test` runs `signoff run signoff/amitrimref.toml`, which simulates every bench at the specification's corners and mismatch samples and holds each figure to the locked limits in signoff/amitrimref.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on the items in signoff/pending, which CI prints, and nothing is released while a binding row stands there.
 
-CPU
+The sign-off run quoted under Results took 75 CPU minutes, 10 minutes of wall time with eight runs at a time on eight cores. On two cores it would take about 38 minutes, above the 30 minutes that CI aims at. The times below are the wall time of each run while all eight cores were busy, so they are upper bounds:
+
+| Bench | Runs | Minutes, all runs | Longest run |
+|---|---|---|---|
+| trim | 63 | 33.6 | 70 s |
+| drift | 23 | 29.3 | 127 s |
+| loop | 6 | 3.5 | 73 s |
+| line | 3 | 2.7 | 59 s |
+| startup_slow | 3 | 2.6 | 63 s |
+| startup | 3 | 1.6 | 41 s |
+| loadstep | 1 | 1.0 | 59 s |
+| idd | 1 | 0.5 | 31 s |
+
+In the same run the planted circuit fault (an extra zero in the multiplier of the buffer's output nMOS, in tests/faults) raised the supply current to 1.54 uA against the limit of 1.0 uA, so the supply-current row caught it.
 
 ## Layout of the project
 
