@@ -22,10 +22,10 @@ def simulate(args):
     folder = ROOT / "build/sim" / f"{args.corner}-{temp:g}C-{vdd:g}V"
     header, cells = _header(folder, args.corner, 27, 1.8)
     print(f"trim at {args.corner}, 27 C, 1.8 V (passives {spice.PASSIVES[args.corner]})")
-    result = trimsim.run(folder, header, cells, log=lambda line: None)
-    print(f"code = {result.code}")
     bench = trimsim.Bench(folder, header, cells)
     try:
+        result = trimsim.trim_on(bench, log=lambda line: None)
+        print(f"code = {result.code}")
         bench.operating_point(f"alterparam vdd={vdd}\nalterparam code={result.code}\nreset\noption temp={temp}")
         vref = bench.session.value("v(vref)")
         vcore = bench.session.value("v(xdut.vcore)")

@@ -56,28 +56,26 @@ class Bench:
         return 0.3 < vcore < 1.2 and 0.5 < vref < 1.6 and abs(feedback - vcore) < 0.01
 
     def measure(self, code):
-        self.operating_point(f"alterparam code={code}\nreset")
-        vref = self.levels()[2]
-        self.readings.setdefault(code, vref)
-        return vref
+        if code not in self.readings:
+            self.operating_point(f"alterparam code={code}\nreset")
+            self.readings[code] = self.levels()[2]
+        return self.readings[code]
 
     def close(self):
         self.session.close()
 
 
-def run(folder, header, netlist, log=print):
-    bench = Bench(folder, header, netlist)
-    try:
-        result = trim.search(bench.measure)
-        ends = {code: bench.measure(code) for code in (0, 16, 31)}
-        # one die throughout: a repeated code must read exactly what it read first
-        bench.operating_point(f"alterparam code={trim.FIRST[0]}\nreset")
-        again = bench.levels()[2]
-        if abs(again - result.readings[trim.FIRST[0]]) > 1e-6:
-            raise SpiceError(f"code {trim.FIRST[0]} read {result.readings[trim.FIRST[0]]:.7f} V and then {again:.7f} V, "
-                             "so the circuit changed within one run")
-    finally:
-        bench.close()
+def trim_on(bench, log=print):
+    """The production trim on an open bench, then the mid-scale and end codes for the spans."""
+    result = trim.search(bench.measure)
+    ends = {code: bench.measure(code) for code in (0, 16, 31)}
+    # one die throughout: a repeated code must read exactly what it read first
+    first = trim.FIRST[0]
+    bench.operating_point(f"alterparam code={first}\nreset")
+    again = bench.levels()[2]
+    if abs(again - bench.readings[first]) > 1e-6:
+        raise SpiceError(f"code {first} read {bench.readings[first]:.7f} V and then {again:.7f} V, "
+                         "so the circuit changed within one run")
     for code, volts in sorted(bench.readings.items()):
         log(f"reading_code{code} = {volts:.6f}")
     log(f"step_pct = {100 * (result.step - 1):.4f}")
@@ -87,3 +85,11 @@ def run(folder, header, netlist, log=print):
     log(f"span_up_pct = {100 * (ends[31] / ends[16] - 1):.3f}")
     log(f"span_down_pct = {100 * (1 - ends[0] / ends[16]):.3f}")
     return result
+
+
+def run(folder, header, netlist, log=print):
+    bench = Bench(folder, header, netlist)
+    try:
+        return trim_on(bench, log)
+    finally:
+        bench.close()
