@@ -31,7 +31,7 @@ Its core is a resistorless threshold-voltage reference of subthreshold MOSFETs w
 
 ## Results
 
-Every figure below comes from one whole sign-off run (`signoff run signoff/amitrimref.toml`, commit c85f2bd, 2026-12-24), on the schematic of every block: the core is not drawn yet, so nothing here is from an extracted layout. Each row is the worst value over the corners and mismatch samples that the row names, after the production trim. Corners are tt (1.8 V, 27 C), slow (ss with high resistor and capacitor corners, 1.5 V, 0 C) and fast (ff with low ones, 1.95 V, 70 C). Mismatch rows take 20 fixed-seed samples at each corner they name.
+Every figure below comes from one whole sign-off run (`signoff run signoff/amitrimref.toml`, commit 1051b42, 2026-12-24), on the schematic of every block: the core is not drawn yet, so nothing here is from an extracted layout. Each row is the worst value over the corners and mismatch samples that the row names, after the production trim. Corners are tt (1.8 V, 27 C), slow (ss with high resistor and capacitor corners, 1.5 V, 0 C) and fast (ff with low ones, 1.95 V, 70 C). Mismatch rows take 20 fixed-seed samples at each corner they name.
 
 | Figure | Limit | Worst | Where | From |
 |---|---|---|---|---|
@@ -102,18 +102,18 @@ Corners for `make sim` and `make trim` are tt, ss, ff, sf and fs; ss takes the k
 
 The project needs `signoff`, the sign-off tool installed on this machine (`signoff help`). `make test` runs `signoff run signoff/amitrimref.toml`, which simulates every bench at the specification's corners and mismatch samples and holds each figure to the locked limits in signoff/amitrimref.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on the items in signoff/pending, which CI prints, and nothing is released while a binding row stands there.
 
-The sign-off run quoted under Results took 69 CPU minutes, 9.4 minutes of wall time with eight runs at a time on eight cores. On two cores it would take about 35 minutes, above the 30 minutes that CI aims at. The times below are the wall time of each run while all eight cores were busy, so they are upper bounds:
+The sign-off run quoted under Results took 65 CPU minutes, 8.8 minutes of wall time with eight runs at a time on eight cores. On two cores it would take about 33 minutes, above the 30 minutes that CI aims at. The times below are the wall time of each run while all eight cores were busy, so they are upper bounds:
 
 | Bench | Runs | Minutes, all runs | Longest run |
 |---|---|---|---|
-| trim | 63 | 31.2 | 72 s |
-| drift | 23 | 27.2 | 118 s |
-| loop | 6 | 3.1 | 68 s |
-| startup_slow | 3 | 2.3 | 53 s |
-| line | 3 | 2.2 | 62 s |
-| startup | 3 | 1.6 | 35 s |
-| loadstep | 1 | 0.9 | 54 s |
-| idd | 1 | 0.4 | 24 s |
+| trim | 63 | 28.8 | 60 s |
+| drift | 23 | 25.6 | 110 s |
+| loop | 6 | 3.3 | 82 s |
+| startup_slow | 3 | 2.6 | 60 s |
+| line | 3 | 2.4 | 58 s |
+| startup | 3 | 1.5 | 38 s |
+| loadstep | 1 | 0.8 | 48 s |
+| idd | 1 | 0.4 | 21 s |
 
 In the same run the planted circuit fault (an extra zero in the multiplier of the buffer's output nMOS, in tests/faults) raised the supply current to 1.54 uA against the limit of 1.0 uA, so the supply-current row caught it.
 

@@ -31,3 +31,4 @@ Each failure met while designing, with its cause and the fix. Block figures come
 - **A dc sweep of temperature gave false states at 4 of 29 points**, since each point of a temperature sweep is solved again from zero. The drift bench steps the temperature as a loop of checked operating points, and the line bench does the same for the supply.
 - **The startup benches could not take the trim's operating points** while their supply was a ramp from zero, because optran starts the supply at its ramp's first value. The supply is flat at vdd while the trim runs and starts from zero only for the ramp.
 - **A drift run at the slow corner took 148 s.** After one refused point, the optran setting stayed on for the rest of the temperature loop, so every later step became a 2 ms transient. The drift and line loops now turn ngspice's default back on after each checked point (74 s at slow).
+- **Deck slips in ngspice's control language.** A `>` inside `let` is taken as an output redirect and wrote stray files, so comparisons use `gt` and `lt`. A `reset` between the two injections of the Tian probe dropped the first AC plot, so the probe's sources are switched with `alter` on their AC magnitudes instead. `meas` does not accept `vdb()` of a computed vector, so the loop gain in dB is a vector of its own.
