@@ -26,6 +26,8 @@ def simulate(args):
     try:
         result = trimsim.trim_on(bench, log=lambda line: None)
         print(f"code = {result.code}")
+        if not result.accepted:
+            print(f"warning: {result.verdict()}")
         bench.operating_point(f"alterparam vdd={vdd}\nalterparam code={result.code}\nreset\noption temp={temp}")
         vref = bench.session.value("v(vref)")
         vcore = bench.session.value("v(xdut.vcore)")
@@ -38,11 +40,18 @@ def simulate(args):
     print(f"supply_current = {current * 1e6:.4f} uA (operating point, no load)")
 
 
+def finish(result):
+    """A rejected die ends the command with a non-zero exit, after its figures are printed."""
+    if not result.accepted:
+        sys.exit(result.verdict())
+    print(result.verdict())
+
+
 def production(args):
     folder = ROOT / "build/trim" / args.corner
     header, cells = _header(folder, args.corner, 27, 1.8)
     print(f"trim at {args.corner}, 27 C, 1.8 V (passives {spice.PASSIVES[args.corner]})")
-    trimsim.run(folder, header, cells)
+    finish(trimsim.run(folder, header, cells))
 
 
 def tester(args):
@@ -55,6 +64,7 @@ def tester(args):
     print(f"step_pct = {100 * (result.step - 1):.4f}")
     print(f"code = {result.code}")
     print(f"vout = {result.vout:.6f}")
+    finish(result)
 
 
 def main(argv=None):

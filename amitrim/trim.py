@@ -7,6 +7,8 @@ from dataclasses import dataclass, field
 CODES = range(32)
 FIRST = (8, 24)
 TARGET = 1.000
+# a trimmed die must read within 1% of the target, edges included
+WINDOW = (0.990, 1.010)
 # a reading outside this window is a tester or wiring fault, not a trim question
 VOLTS_RANGE = (0.5, 1.5)
 
@@ -30,6 +32,17 @@ class Trim:
     step: float
     guess: int
     readings: dict = field(default_factory=dict)
+
+    @property
+    def accepted(self):
+        return WINDOW[0] <= self.vout <= WINDOW[1]
+
+    def verdict(self):
+        """One line for the log: the die is trimmed, or why it is rejected."""
+        if self.accepted:
+            return f"trimmed: code {self.code} reads {self.vout:.6f} V"
+        return (f"rejected: the best code {self.code} reads {self.vout:.6f} V, outside "
+                f"{WINDOW[0]:.3f} V to {WINDOW[1]:.3f} V")
 
 
 def nearest_code(low_volts, high_volts, target=TARGET, low=FIRST[0], high=FIRST[1]):

@@ -81,6 +81,7 @@ def trim_on(bench, log=print):
     log(f"step_pct = {100 * (result.step - 1):.4f}")
     log(f"code = {result.code}")
     log(f"vout = {result.vout:.6f}")
+    log(f"rejected = {0 if result.accepted else 1}")
     log(f"vout_untrimmed = {ends[16]:.6f}")
     log(f"span_up_pct = {100 * (ends[31] / ends[16] - 1):.3f}")
     log(f"span_down_pct = {100 * (1 - ends[0] / ends[16]):.3f}")
