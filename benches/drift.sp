@@ -2,22 +2,32 @@
 .include benches/fixture.inc
 vsup vdd 0 {vdd}
 
+* replicas of the top unit of each MOS resistor stack, set to its node voltages by mr_ratio.inc
+vmr1_gate mr1_gate 0 0
+vmr1_drain mr1_drain 0 0
+vmr1_source mr1_source 0 0
+xmr1_replica mr1_drain mr1_gate mr1_source 0 sky130_fd_pr__nfet_01v8 w=1.2 l=10 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.24 nrs=0.24
+vmr2_gate mr2_gate 0 0
+vmr2_drain mr2_drain 0 0
+vmr2_source mr2_source 0 0
+xmr2_replica mr2_drain mr2_gate mr2_source 0 sky130_fd_pr__nfet_01v8 w=1.2 l=10 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.24 nrs=0.24
+
 .control
 .include benches/trim.inc
 
 * MOS resistors at both ends of the range
-option temp=70
-.include benches/op.inc
-.include benches/mr_ratio.inc
-let mr1_vds_vdsat_70c = mr1_vds_vdsat
-let mr2_vds_vdsat_70c = mr2_vds_vdsat
-print mr1_vds_vdsat_70c mr2_vds_vdsat_70c
-option temp=0
-.include benches/op.inc
-.include benches/mr_ratio.inc
-let mr1_vds_vdsat_0c = mr1_vds_vdsat
-let mr2_vds_vdsat_0c = mr2_vds_vdsat
-print mr1_vds_vdsat_0c mr2_vds_vdsat_0c
+set mr_worst = 0
+foreach mr_temp 70 0
+  option temp=$mr_temp
+  .include benches/op.inc
+  .include benches/mr_ratio.inc
+  echo mr1_vds_vdsat at $mr_temp C: $&mr1_vds_vdsat, mr2_vds_vdsat: $&mr2_vds_vdsat
+  let mr_worse = ($mr_worst + mr1_vds_vdsat + abs($mr_worst - mr1_vds_vdsat)) / 2
+  let mr_worse = (mr_worse + mr2_vds_vdsat + abs(mr_worse - mr2_vds_vdsat)) / 2
+  set mr_worst = "$&mr_worse"
+end
+let mr_vds_vdsat = $mr_worst
+print mr_vds_vdsat
 
 * temperature steps, each a checked operating point
 * A dc sweep of temp solves every point from zero, and the kit's poly resistors then land some

@@ -5,19 +5,32 @@ vsup vdd 0 {vdd}
 .control
 .include benches/trim.inc
 
-* headroom at the lowest supply, at the row's temperature and at 0 C
+* headroom at the lowest supply, at both ends of the temperature range and at the row's
 alter vsup dc=1.5
-.include benches/op.inc
-.include benches/margins.inc
+set worst_pstack = 10000
+set worst_nstack = 10000
+set worst_tail = 10000
+set worst_core = 10000
+foreach margin_temp 0 70 27
+  option temp=$margin_temp
+  .include benches/op.inc
+  .include benches/margins.inc
+  echo margins at $margin_temp C and 1.5 V: $&margin_pstack_mv $&margin_nstack_mv $&margin_tail_mv $&margin_core_mv mV
+  let margin_low = ($worst_pstack + margin_pstack_mv - abs($worst_pstack - margin_pstack_mv)) / 2
+  set worst_pstack = "$&margin_low"
+  let margin_low = ($worst_nstack + margin_nstack_mv - abs($worst_nstack - margin_nstack_mv)) / 2
+  set worst_nstack = "$&margin_low"
+  let margin_low = ($worst_tail + margin_tail_mv - abs($worst_tail - margin_tail_mv)) / 2
+  set worst_tail = "$&margin_low"
+  let margin_low = ($worst_core + margin_core_mv - abs($worst_core - margin_core_mv)) / 2
+  set worst_core = "$&margin_low"
+  optran 1 1 1 100n 10u 0
+end
+let margin_pstack_mv = $worst_pstack
+let margin_nstack_mv = $worst_nstack
+let margin_tail_mv = $worst_tail
+let margin_core_mv = $worst_core
 print margin_pstack_mv margin_nstack_mv margin_tail_mv margin_core_mv
-option temp=0
-.include benches/op.inc
-.include benches/margins.inc
-let margin_pstack_0c_mv = margin_pstack_mv
-let margin_nstack_0c_mv = margin_nstack_mv
-let margin_tail_0c_mv = margin_tail_mv
-let margin_core_0c_mv = margin_core_mv
-print margin_pstack_0c_mv margin_nstack_0c_mv margin_tail_0c_mv margin_core_0c_mv
 optran 1 1 1 100n 10u 0
 reset
 

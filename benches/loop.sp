@@ -5,9 +5,9 @@
 .param iload=0
 
 vsup vdd 0 {vdd}
-xcore vdd 0 vcore ibias refcore
-xbuf vdd 0 vcore fb vbuf ibias buffer
-xladder vdd 0 vref fb t0 t1 t2 t3 t4 ladder
+xcore vdd 0 vcore ibias ready refcore
+xbuf vdd 0 vcore fb vbuf ibias ready buffer
+xladder vdd 0 vref fb t0 t1 t2 t3 t4 ibias ladder
 cwire_vcore vcore 0 10f
 cwire_ibias ibias 0 10f
 cwire_fb fb 0 5f

@@ -6,6 +6,9 @@ vsup vdd 0 dc {vdd} pwl(0 {ramp_from} 100u {vdd})
 
 .control
 .include benches/trim.inc
+.include benches/op.inc
+let vtrimmed = v(vref)
+set startup_trimmed = "$&vtrimmed"
 alterparam ramp_from=0
 reset
 
@@ -17,6 +20,8 @@ let settle_us = vecmax(late) * 1e6
 meas tran t_rise when v(vref)=0.9*v_end cross=1
 let rise_us = t_rise * 1e6
 let vfinal = v_end
-print settle_us rise_us vfinal
+meas tran vpeak max v(vref)
+let peak_ratio = vpeak / $startup_trimmed
+print settle_us rise_us vfinal peak_ratio
 .endc
 .end

@@ -15,6 +15,8 @@ tran 20u 120m
 meas tran vend avg v(vref) from=115m to=120m
 let error_pct = 100 * (vend - $startup_trimmed) / $startup_trimmed
 meas tran vcore_end avg v(xdut.vcore) from=115m to=120m
-print error_pct vcore_end
+meas tran vpeak max v(vref)
+let peak_ratio = vpeak / $startup_trimmed
+print error_pct vcore_end peak_ratio
 .endc
 .end

@@ -1,9 +1,9 @@
 * amitrimref: trimmed 1.000 V nanopower reference
 
 .subckt amitrimref vdd vss vref t0 t1 t2 t3 t4
-xcore vdd vss vcore ibias refcore
-xbuf vdd vss vcore fb vref ibias buffer
-xladder vdd vss vref fb t0 t1 t2 t3 t4 ladder
+xcore vdd vss vcore ibias ready refcore
+xbuf vdd vss vcore fb vref ibias ready buffer
+xladder vdd vss vref fb t0 t1 t2 t3 t4 ibias ladder
 
 * wiring between the blocks, estimated
 cwire_vcore vcore vss 10f

@@ -6,7 +6,7 @@ refcore operating point
 * supply through a small source resistance
 vsupply supply 0 {vdd}
 rsupply supply vdd 10
-xcore vdd 0 vcore ibias refcore
+xcore vdd 0 vcore ibias ready refcore
 
 * buffer bias diode on ibias
 vbias ibias load 0
@@ -26,39 +26,10 @@ print vcore_v ip_na ibias_na idd_na
 let running = ip_na gt 5 and vcore_v gt 0.5
 print running
 
-* MOS resistor stacks, drop against the overdrive of the bottom device
+* MOS resistor stacks (their vds/vdsat is read in the drift testbench)
 let vr1_mv = 1e3 * v(xcore.xbmult.vr1)
 let vr2_mv = 1e3 * v(xcore.xtlbias.vr2)
-let od_mr1_v = v(vcore) - @m.xcore.xbmult.xmr1e.msky130_fd_pr__nfet_01v8[vth]
-let od_mr2_v = v(vcore) - @m.xcore.xtlbias.xmr2e.msky130_fd_pr__nfet_01v8[vth]
-let drop_od_mr1 = vr1_mv / 1e3 / od_mr1_v
-let drop_od_mr2 = vr2_mv / 1e3 / od_mr2_v
-print vr1_mv vr2_mv od_mr1_v od_mr2_v drop_od_mr1 drop_od_mr2
-
-* vds/vdsat of every resistor device, worst of each stack
-let vds_vdsat_mr1 = 0
-let vds_vdsat_mr2 = 0
-let ratio = @m.xcore.xbmult.xmr1a.msky130_fd_pr__nfet_01v8[vds] / @m.xcore.xbmult.xmr1a.msky130_fd_pr__nfet_01v8[vdsat]
-let vds_vdsat_mr1 = (vds_vdsat_mr1 + ratio + abs(vds_vdsat_mr1 - ratio)) / 2
-let ratio = @m.xcore.xbmult.xmr1b.msky130_fd_pr__nfet_01v8[vds] / @m.xcore.xbmult.xmr1b.msky130_fd_pr__nfet_01v8[vdsat]
-let vds_vdsat_mr1 = (vds_vdsat_mr1 + ratio + abs(vds_vdsat_mr1 - ratio)) / 2
-let ratio = @m.xcore.xbmult.xmr1c.msky130_fd_pr__nfet_01v8[vds] / @m.xcore.xbmult.xmr1c.msky130_fd_pr__nfet_01v8[vdsat]
-let vds_vdsat_mr1 = (vds_vdsat_mr1 + ratio + abs(vds_vdsat_mr1 - ratio)) / 2
-let ratio = @m.xcore.xbmult.xmr1d.msky130_fd_pr__nfet_01v8[vds] / @m.xcore.xbmult.xmr1d.msky130_fd_pr__nfet_01v8[vdsat]
-let vds_vdsat_mr1 = (vds_vdsat_mr1 + ratio + abs(vds_vdsat_mr1 - ratio)) / 2
-let ratio = @m.xcore.xbmult.xmr1e.msky130_fd_pr__nfet_01v8[vds] / @m.xcore.xbmult.xmr1e.msky130_fd_pr__nfet_01v8[vdsat]
-let vds_vdsat_mr1 = (vds_vdsat_mr1 + ratio + abs(vds_vdsat_mr1 - ratio)) / 2
-let ratio = @m.xcore.xtlbias.xmr2a.msky130_fd_pr__nfet_01v8[vds] / @m.xcore.xtlbias.xmr2a.msky130_fd_pr__nfet_01v8[vdsat]
-let vds_vdsat_mr2 = (vds_vdsat_mr2 + ratio + abs(vds_vdsat_mr2 - ratio)) / 2
-let ratio = @m.xcore.xtlbias.xmr2b.msky130_fd_pr__nfet_01v8[vds] / @m.xcore.xtlbias.xmr2b.msky130_fd_pr__nfet_01v8[vdsat]
-let vds_vdsat_mr2 = (vds_vdsat_mr2 + ratio + abs(vds_vdsat_mr2 - ratio)) / 2
-let ratio = @m.xcore.xtlbias.xmr2c.msky130_fd_pr__nfet_01v8[vds] / @m.xcore.xtlbias.xmr2c.msky130_fd_pr__nfet_01v8[vdsat]
-let vds_vdsat_mr2 = (vds_vdsat_mr2 + ratio + abs(vds_vdsat_mr2 - ratio)) / 2
-let ratio = @m.xcore.xtlbias.xmr2d.msky130_fd_pr__nfet_01v8[vds] / @m.xcore.xtlbias.xmr2d.msky130_fd_pr__nfet_01v8[vdsat]
-let vds_vdsat_mr2 = (vds_vdsat_mr2 + ratio + abs(vds_vdsat_mr2 - ratio)) / 2
-let ratio = @m.xcore.xtlbias.xmr2e.msky130_fd_pr__nfet_01v8[vds] / @m.xcore.xtlbias.xmr2e.msky130_fd_pr__nfet_01v8[vdsat]
-let vds_vdsat_mr2 = (vds_vdsat_mr2 + ratio + abs(vds_vdsat_mr2 - ratio)) / 2
-print vds_vdsat_mr1 vds_vdsat_mr2
+print vr1_mv vr2_mv
 
 * mirror outputs and the devices that must stay saturated
 let vsd_mp1 = v(vdd) - v(xcore.ngate)
@@ -88,7 +59,7 @@ print gmid_m1 gmid_m4 gmid_m6 gmid_m7 gmid_mp7
 * startup after release
 let kick_v = v(xcore.xstartup.kick)
 let inject_pa = 1e12 * @m.xcore.xstartup.xmsi.msky130_fd_pr__nfet_01v8[id]
-let pullup_pa = 1e12 * @m.xcore.xstartup.xmsp2.msky130_fd_pr__pfet_01v8[id]
+let pullup_pa = 1e12 * @m.xcore.xstartup.xmsu4.msky130_fd_pr__pfet_01v8[id]
 print kick_v inject_pa pullup_pa
 .endc
 

@@ -4,8 +4,8 @@
 .include build/netlist/bmult.spice
 .include build/netlist/tlbias.spice
 
-.subckt refcore vdd vss vcore ibias
+.subckt refcore vdd vss vcore ibias ready
 xbmult vdd vss vcore pgate ngate ibias bmult
 xtlbias vdd vss vcore pgate ngate tlbias
-xstartup vdd vss vcore pgate ngate startup
+xstartup vdd vss vcore pgate ngate ready startup
 .ends
