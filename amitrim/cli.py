@@ -9,9 +9,9 @@ from .spice import ROOT, SpiceError
 SPEC_TEMP = (0.0, 70.0)
 
 
-def _header(folder, process, temp, vdd):
+def _header(folder, process, temp, vdd, passive=None):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(spice.header(process, temp, vdd))
+    (folder / "header.spice").write_text(spice.header(process, temp, vdd, passive=passive))
     (folder / "cells.spice").write_text(spice.netlist())
     return folder / "header.spice", folder / "cells.spice"
 
@@ -19,9 +19,10 @@ def _header(folder, process, temp, vdd):
 def simulate(args):
     temp = spice.check_range("TEMP", args.temp, *SPEC_TEMP)
     vdd = spice.check_range("VDD", args.vdd, *spice.VDD_RANGE)
-    folder = ROOT / "build/sim" / f"{args.corner}-{temp:g}C-{vdd:g}V"
-    header, cells = _header(folder, args.corner, 27, 1.8)
-    print(f"trim at {args.corner}, 27 C, 1.8 V (passives {spice.PASSIVES[args.corner]})")
+    passive = args.passives or spice.PASSIVES[args.corner]
+    folder = ROOT / "build/sim" / f"{args.corner}-rc{passive}-{temp:g}C-{vdd:g}V"
+    header, cells = _header(folder, args.corner, 27, 1.8, passive)
+    print(f"trim at {args.corner}, 27 C, 1.8 V (passives {passive})")
     bench = trimsim.Bench(folder, header, cells)
     try:
         result = trimsim.trim_on(bench, log=lambda line: None)
@@ -48,9 +49,10 @@ def finish(result):
 
 
 def production(args):
-    folder = ROOT / "build/trim" / args.corner
-    header, cells = _header(folder, args.corner, 27, 1.8)
-    print(f"trim at {args.corner}, 27 C, 1.8 V (passives {spice.PASSIVES[args.corner]})")
+    passive = args.passives or spice.PASSIVES[args.corner]
+    folder = ROOT / "build/trim" / f"{args.corner}-rc{passive}"
+    header, cells = _header(folder, args.corner, 27, 1.8, passive)
+    print(f"trim at {args.corner}, 27 C, 1.8 V (passives {passive})")
     finish(trimsim.run(folder, header, cells))
 
 
@@ -74,8 +76,10 @@ def main(argv=None):
     sim.add_argument("--corner", default="tt")
     sim.add_argument("--temp", default="27")
     sim.add_argument("--vdd", default="1.8")
+    sim.add_argument("--passives", help="typ, low or high (default: the corner's own)")
     run = commands.add_parser("trim", help="the production trim on the transistor circuit")
     run.add_argument("--corner", default="tt")
+    run.add_argument("--passives", help="typ, low or high (default: the corner's own)")
     readings = commands.add_parser("trim-tester", help="the production trim from tester readings")
     readings.add_argument("--csv", required=True)
     args = parser.parse_args(argv)

@@ -41,12 +41,14 @@ def _section(path, name):
             yield line
 
 
-def models(process, mismatch=False):
-    """Model cards for a process corner, with its passive corner swapped in."""
+def models(process, mismatch=False, passive=None):
+    """Model cards for a process corner, with its passive corner (by default the one it is paired with) swapped in."""
     if process not in PASSIVES:
         raise SpiceError(f"unknown corner {process!r}; choose one of {', '.join(PASSIVES)}")
+    passive = passive or PASSIVES[process]
+    if passive not in ("typ", "low", "high"):
+        raise SpiceError(f"unknown resistor and capacitor corner {passive!r}; choose typ, low or high")
     text = "\n".join(_section(kit_library(), process + ("_mm" if mismatch else "")))
-    passive = PASSIVES[process]
     if passive != "typ":
         text = text.replace("res_nom", f"res_{passive}").replace("cap_nom", f"cap_{passive}")
         text = text.replace("res_typical__cap_typical", f"res_{passive}__cap_{passive}")
@@ -63,9 +65,9 @@ def check_range(name, value, low, high):
     return number
 
 
-def header(process, temp, vdd, seed=None):
+def header(process, temp, vdd, seed=None, passive=None):
     """What signoff's own header holds: models, seed, temperature and supply."""
-    lines = [models(process, seed is not None), f".option seed={seed or 1}", f".temp {temp}", f".param vdd={vdd}"]
+    lines = [models(process, seed is not None, passive), f".option seed={seed or 1}", f".temp {temp}", f".param vdd={vdd}"]
     return "\n".join(lines) + "\n"
 
 
