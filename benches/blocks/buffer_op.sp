@@ -8,7 +8,8 @@ vsupply vdd 0 {vdd}
 vcore inp 0 {vinp}
 ibias ibias 0 {ibias_na*1n}
 
-xbuf vdd 0 inp fb out ibias buffer
+* ready high, as once the core runs
+xbuf vdd 0 inp fb out ibias vdd buffer
 
 * ladder, its switch tree, and the load
 rtop out tap {rtop}
@@ -30,12 +31,18 @@ let idd_na = -i(vsupply)*1e9
 let icore_na = @ibias[dc]*1e9
 let iout_na = (v(out)/(@rtop[resistance]+@rbot[resistance]) + @iload[dc])*1e9
 let iq_na = idd_na - icore_na - iout_na
-let iout_p_na = @m.xbuf.xmout_p.msky130_fd_pr__pfet_01v8_lvt[id]*1e9
-let iout_n_na = @m.xbuf.xmout_n.msky130_fd_pr__nfet_01v8[id]*1e9
 let ifloat_p_na = @m.xbuf.xmfloat_p.msky130_fd_pr__pfet_01v8_lvt[id]*1e9
 let ifloat_n_na = @m.xbuf.xmfloat_n.msky130_fd_pr__nfet_01v8[id]*1e9
-let itail_na = @m.xbuf.xmtail.msky130_fd_pr__nfet_01v8[id]*1e9
-print idd_na iq_na iout_na iout_p_na iout_n_na ifloat_p_na ifloat_n_na itail_na
+let itail_na = (@m.xbuf.xmpair_n.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xbuf.xmpair_p.msky130_fd_pr__nfet_01v8_lvt[id])*1e9
+let ihold_pa = @m.xbuf.xmhold.msky130_fd_pr__pfet_01v8_lvt[id]*1e12
+print idd_na iq_na iout_na ifloat_p_na ifloat_n_na itail_na ihold_pa
+
+* Units of an instance array are listed with show, because @ cannot reach a device
+* name that holds brackets. Their currents are in the log, not among the figures.
+set width=240
+show m.xbuf.xmout_p[0].msky130_fd_pr__pfet_01v8_lvt m.xbuf.xmout_p[1].msky130_fd_pr__pfet_01v8_lvt m.xbuf.xmout_p[2].msky130_fd_pr__pfet_01v8_lvt m.xbuf.xmout_p[3].msky130_fd_pr__pfet_01v8_lvt m.xbuf.xmout_p[4].msky130_fd_pr__pfet_01v8_lvt : id
+show m.xbuf.xmout_n[0].msky130_fd_pr__nfet_01v8 m.xbuf.xmout_n[1].msky130_fd_pr__nfet_01v8 m.xbuf.xmout_n[2].msky130_fd_pr__nfet_01v8 m.xbuf.xmout_n[3].msky130_fd_pr__nfet_01v8 m.xbuf.xmout_n[4].msky130_fd_pr__nfet_01v8 : id
+show m.xbuf.xmtail[0].msky130_fd_pr__nfet_01v8 m.xbuf.xmtail[1].msky130_fd_pr__nfet_01v8 : id
 
 * offset and output
 let vout = v(out)

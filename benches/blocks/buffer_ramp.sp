@@ -1,7 +1,7 @@
 buffer output after a supply ramp, with an ideal vcore
 .include build/netlist/buffer.spice
 
-.param ibias_na=80 vinp=0.72 tramp=100u rtop=2.8meg rbot=7.2meg rtree=1meg
+.param ibias_na=80 vinp=0.72 tramp=100u trelease=0 tedge=1n rtop=2.8meg rbot=7.2meg rtree=1meg
 .csparam tramp={tramp}
 
 * supply ramp and core stand-ins
@@ -12,7 +12,10 @@ vcore inp 0 {vinp}
 * instead of pulling the ibias pin below ground early in the ramp.
 bbias ibias 0 i = {ibias_na*1n} * (1 - exp(-max(v(ibias), 0)/0.026))
 
-xbuf vdd 0 inp fb out ibias buffer
+* ready reaches vdd at trelease after rising for tedge, so the default keeps it high from the start
+bready ready 0 v = v(vdd) * min(max((time - {trelease})/{tedge} + 1, 0), 1)
+
+xbuf vdd 0 inp fb out ibias ready buffer
 
 * ladder, its switch tree, and the load
 rtop out tap {rtop}

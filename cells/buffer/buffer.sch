@@ -10,11 +10,12 @@ C {ipin.sym} -900 -560 0 0 {name=p3 lab=inp}
 C {ipin.sym} -900 -520 0 0 {name=p4 lab=inn}
 C {opin.sym} -900 -480 0 0 {name=p5 lab=out}
 C {iopin.sym} -900 -440 0 0 {name=p6 lab=ibias}
+C {ipin.sym} -900 -400 0 0 {name=p7 lab=ready}
 T {bias mirror} -620 -440 0 0 0.3 0.3 {}
 T {first stage} 160 -440 0 0 0.3 0.3 {}
 T {class-AB output} 700 -440 0 0 0.3 0.3 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} -600 -300 0 0 {name=Mbias L=10 W=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -600 -300 0 0 {name=Mbias[3:0] L=10 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -580 -330 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -620 -300 0 0 {name=l2 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -580 -270 0 1 {name=l3 sig_type=std_logic lab=ibias}
@@ -23,7 +24,7 @@ T {4 units of 20 nA. Standard pfet because
 Msource_gate is left with only 0.2 V of VSD
 at ff 70 C, where lvt has three times the gds} -620 -250 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} -340 -300 0 0 {name=Msource_stack L=10 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -340 -300 0 0 {name=Msource_stack[1:0] L=10 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -320 -330 0 1 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -360 -300 0 0 {name=l6 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -320 -270 0 1 {name=l7 sig_type=std_logic lab=bias_n}
@@ -84,7 +85,7 @@ T {lvt pair leaves the tail 0.1 V more VDS than
 nfet_01v8 with vcore near 0.65 V. Gate area
 kept small because inn sits on the 2 to 5 MOhm tap} 160 150 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 300 320 0 0 {name=Mtail L=6 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 320 0 0 {name=Mtail[1:0] L=6 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 290 0 1 {name=l37 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 280 320 0 0 {name=l38 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 320 350 0 1 {name=l39 sig_type=std_logic lab=vss}
@@ -92,13 +93,13 @@ C {lab_pin.sym} 320 320 0 1 {name=l40 sig_type=std_logic lab=vss}
 T {2 units, 40 nA, sets gm1
 and the slew rate} 280 370 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} -340 100 0 0 {name=Mndiode_high L=6 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -340 100 0 0 {name=Mndiode_high[1:0] L=6 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -320 70 0 1 {name=l41 sig_type=std_logic lab=bias_n}
 C {lab_pin.sym} -360 100 0 0 {name=l42 sig_type=std_logic lab=bias_n}
 C {lab_pin.sym} -320 130 0 1 {name=l43 sig_type=std_logic lab=nref}
 C {lab_pin.sym} -320 100 0 1 {name=l44 sig_type=std_logic lab=vss}
 
-C {sky130_fd_pr/nfet_01v8.sym} -340 320 0 0 {name=Mndiode_low L=6 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -340 320 0 0 {name=Mndiode_low[1:0] L=6 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -320 290 0 1 {name=l45 sig_type=std_logic lab=nref}
 C {lab_pin.sym} -360 320 0 0 {name=l46 sig_type=std_logic lab=nref}
 C {lab_pin.sym} -320 350 0 1 {name=l47 sig_type=std_logic lab=vss}
@@ -106,13 +107,13 @@ C {lab_pin.sym} -320 320 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {nMOS loop diodes, 2 units each at 40 nA.
 The lower one also biases every sink} -360 370 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -300 0 0 {name=Mpdiode_high L=2.5 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -300 0 0 {name=Mpdiode_high[1:0] L=2.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 -330 0 1 {name=l49 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 680 -300 0 0 {name=l50 sig_type=std_logic lab=stack_p}
 C {lab_pin.sym} 720 -270 0 1 {name=l51 sig_type=std_logic lab=stack_p}
 C {lab_pin.sym} 720 -300 0 1 {name=l52 sig_type=std_logic lab=vdd}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -100 0 0 {name=Mpdiode_low L=2.5 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -100 0 0 {name=Mpdiode_low[1:0] L=2.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 -130 0 1 {name=l53 sig_type=std_logic lab=stack_p}
 C {lab_pin.sym} 680 -100 0 0 {name=l54 sig_type=std_logic lab=bias_p}
 C {lab_pin.sym} 720 -70 0 1 {name=l55 sig_type=std_logic lab=bias_p}
@@ -121,7 +122,7 @@ T {pMOS loop diodes, 2 units each at 40 nA.
 Body on vdd like Mfloat_p, so both
 see the same body effect} 680 -50 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 700 320 0 0 {name=Msink_stack L=6 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 320 0 0 {name=Msink_stack[1:0] L=6 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 290 0 1 {name=l57 sig_type=std_logic lab=bias_p}
 C {lab_pin.sym} 680 320 0 0 {name=l58 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 720 350 0 1 {name=l59 sig_type=std_logic lab=vss}
@@ -129,7 +130,7 @@ C {lab_pin.sym} 720 320 0 1 {name=l60 sig_type=std_logic lab=vss}
 T {2 units, 40 nA under
 the pMOS stack} 680 370 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 -300 0 0 {name=Mout_p L=2.5 W=4 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 -300 0 0 {name=Mout_p[4:0] L=2.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 -330 0 1 {name=l61 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 940 -300 0 0 {name=l62 sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} 980 -270 0 1 {name=l63 sig_type=std_logic lab=out}
@@ -151,7 +152,7 @@ C {lab_pin.sym} 1240 -100 0 1 {name=l72 sig_type=std_logic lab=vss}
 T {floating pair, 1 unit each,
 shares the 20 nA of Msource_gate} 940 -50 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 960 320 0 0 {name=Mout_n L=6 W=4 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 320 0 0 {name=Mout_n[4:0] L=6 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 290 0 1 {name=l73 sig_type=std_logic lab=out}
 C {lab_pin.sym} 940 320 0 0 {name=l74 sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 980 350 0 1 {name=l75 sig_type=std_logic lab=vss}
@@ -203,3 +204,16 @@ C {lab_pin.sym} 1960 170 0 1 {name=l93 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1960 230 0 1 {name=l94 sig_type=std_logic lab=vss}
 T {bias lines cross the cell
 to every sink and source} 1780 250 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1220 -500 0 0 {name=Mhold L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1240 -530 0 1 {name=l200 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1200 -500 0 0 {name=l201 sig_type=std_logic lab=ready}
+C {lab_pin.sym} 1240 -470 0 1 {name=l202 sig_type=std_logic lab=gate_p}
+C {lab_pin.sym} 1240 -500 0 1 {name=l203 sig_type=std_logic lab=vdd}
+T {Holds the output pMOS off until the core runs.
+With ibias at zero nothing else keeps gate_p at vdd,
+and the Miller capacitor would drag it up with vref.
+lvt so that it holds from 0.6 V of supply at ss 0 C.
+L=8 leaks 42 pA into gate_p at ff 70 C with ready high.
+L=1 leaked 630 pA (1.3 mV of offset), and L=20
+no longer held gate_p at 0.6 V} 1280 -610 0 0 0.2 0.2 {}
