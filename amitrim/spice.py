@@ -75,7 +75,7 @@ def netlist():
     """The three blocks, as signoff hands them to a bench. The leaf netlists come in through the blocks' own includes."""
     files = ["cells/refcore/refcore.spice", "build/netlist/buffer.spice", "cells/ladder/ladder.spice"]
     needed = files + ["build/netlist/startup.spice", "build/netlist/bmult.spice", "build/netlist/tlbias.spice",
-                      "build/netlist/tgate.spice", "build/netlist/inv.spice"]
+                      "build/netlist/tgate.spice", "build/netlist/inv.spice", "build/netlist/pulls.spice"]
     missing = [name for name in needed if not (ROOT / name).is_file()]
     if missing:
         raise SpiceError(f"missing netlists ({', '.join(missing)}); run 'make netlist' first")

@@ -83,12 +83,27 @@ def test_code_direction():
 def test_netlist_counts_and_ports():
     text = ladder_gen.netlist()
     top, segments, bottom = ladder_gen.design()
-    assert ".subckt ladder vdd vss top fb t0 t1 t2 t3 t4\n" in text
+    assert ".subckt ladder vdd vss top fb t0 t1 t2 t3 t4 ibias\n" in text
     assert len(re.findall(r"^xg\d+_\d+ .* tgate$", text, re.M)) == 62
     assert len(re.findall(r"^xinv\d .* inv$", text, re.M)) == 5
     assert len(re.findall(r"^xr\S+ .* sky130_fd_pr__res_xhigh_po_0p35 ", text, re.M)) == len(segments) + 2
+    assert len(re.findall(r"^x\S+ .* pulls$", text, re.M)) == 1
     assert re.search(r"^xfeedforward tap16 top sky130_fd_pr__cap_mim_m3_1 ", text, re.M)
     assert " m=" not in text
+
+
+def sheet_ports(name):
+    text = (ROOT / f"cells/ladder/{name}.sch").read_text()
+    return re.findall(r"^C \{i?o?pin\.sym\} .* lab=(\w+)\}$", text, re.M)
+
+
+def test_pulls_on_every_code_pin():
+    text = ladder_gen.netlist()
+    assert ".include build/netlist/pulls.spice\n" in text
+    ports = sheet_ports("pulls")
+    assert ports == ["vdd", "vss", "ibias", "t0", "t1", "t2", "t3", "t4"]
+    pins = re.findall(r"^xpulls (.*) pulls$", text, re.M)
+    assert pins == [" ".join(ports)]
 
 
 def test_committed_netlist_is_current():

@@ -1,4 +1,4 @@
-ladder ac: divider response from top to fb at codes 0, 16 and 31
+ladder ac: divider response from top to fb at codes 0, 15, 16 and 31
 .include cells/ladder/ladder.spice
 
 .param code=16 level=1.0
@@ -18,7 +18,11 @@ rcode2 drive2 t2 10k
 rcode3 drive3 t3 10k
 rcode4 drive4 t4 10k
 
-xladder vdd 0 top fb t0 t1 t2 t3 t4 ladder
+xladder vdd 0 top fb t0 t1 t2 t3 t4 ibias ladder
+
+* one unit of the buffer's Mbias, fed as the core feeds it
+ifeed ibias 0 20n
+xbias ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 L=10 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 
 * buffer input device on fb, its drain and source held at the tail's level
 vtail tail 0 0.35
@@ -26,7 +30,7 @@ xinput tail fb tail 0 sky130_fd_pr__nfet_01v8_lvt L=5 W=4 nf=1 ad=1.16 as=1.16 p
 
 .control
 let vcore = 0.72
-foreach c 0 16 31
+foreach c 0 15 16 31
   alterparam code = $c
   alterparam level = 1.0
   reset

@@ -1,4 +1,4 @@
-ladder dc: tap ratio, step, span and switch leakage at every code
+ladder dc: tap ratio, step, span, switch leakage and code-pin pulls at every code
 .include cells/ladder/ladder.spice
 
 .param code=16
@@ -21,7 +21,13 @@ rcode2 drive2 t2 10k
 rcode3 drive3 t3 10k
 rcode4 drive4 t4 10k
 
-xladder vdd 0 top fb t0 t1 t2 t3 t4 ladder
+xladder vdd 0 top fb t0 t1 t2 t3 t4 ibias ladder
+
+* one unit of the buffer's Mbias, fed as the core feeds it
+* Its own supply keeps its 20 nA out of idd_na, which then holds the ladder's current alone.
+vbias_supply bias_supply 0 {vdd}
+ifeed ibias 0 20n
+xbias ibias ibias bias_supply bias_supply sky130_fd_pr__pfet_01v8 L=10 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 
 * buffer input device on fb, its drain and source held at the tail's level
 vtail tail 0 0.35
@@ -35,6 +41,7 @@ xreference top 0 ref0 ref1 ref2 ref3 ref4 ref5 ref6 ref7 ref8 ref9 ref10 ref11 r
 
 * only what the control block reads, because every lookup scans the saved vectors
 .save fb top i(vtop) i(vsupply)
+.save t0 t1 t2 t3 t4 drive0 drive1 drive2 drive3 drive4 i(vcode0) i(vcode1) i(vcode2) i(vcode3) i(vcode4)
 .save ref0 ref1 ref2 ref3 ref4 ref5 ref6 ref7 ref8 ref9 ref10 ref11 ref12 ref13 ref14 ref15
 .save ref16 ref17 ref18 ref19 ref20 ref21 ref22 ref23 ref24 ref25 ref26 ref27 ref28 ref29 ref30 ref31
 .save xladder.tap0 xladder.tap1 xladder.tap2 xladder.tap3 xladder.tap4 xladder.tap5 xladder.tap6 xladder.tap7 xladder.tap8 xladder.tap9 xladder.tap10
@@ -45,6 +52,7 @@ xreference top 0 ref0 ref1 ref2 ref3 ref4 ref5 ref6 ref7 ref8 ref9 ref10 ref11 r
 let ratio = vector(32)
 let leak = vector(32)
 let taps = vector(32)
+let pin_error = vector(32)
 
 * op faults, wrong codes (a length-one vector would be a scalar, which cannot be indexed)
 let counts = vector(2) * 0
@@ -63,6 +71,17 @@ while c < 32
   end
   if (vecmax(taps) >= v(top)) | (vecmin(taps) <= 0) | (v(fb) >= v(top)) | (v(fb) <= 0)
     let counts[0] = counts[0] + 1
+  end
+
+  * each pin against its driver, to show that no pull moves a driven pin
+  let pin_error[c] = 0
+  let k = 0
+  while k < 5
+    let miss = 1000 * abs(v(t$&k) - v(drive$&k))
+    if miss > pin_error[c]
+      let pin_error[c] = miss
+    end
+    let k = k + 1
   end
 
   let ratio[c] = v(fb) / v(top)
@@ -89,6 +108,19 @@ while c < 32
     echo "string_mohm = $&string_mohm"
     echo "idd_na = $&idd_na"
   end
+
+  * At code 15 every pull works against its driver (t4 low, t0 to t3 high).
+  if c = 15
+    let idd_code15_na = -1e9 * i(vsupply)
+    echo "idd_code15_na = $&idd_code15_na"
+    let k = 0
+    while k < 5
+      let pull_na = 1e9 * abs(i(vcode$&k))
+      echo "pull_na_t$&k = $&pull_na"
+      let k = k + 1
+    end
+  end
+
   let r = ratio[c]
   let e = leak[c]
   echo "ratio_$&c = $&r"
@@ -108,6 +140,7 @@ let step_max_pct = vecmax(step)
 let span_up_pct = 100 * (ratio[16] / ratio[31] - 1)
 let span_down_pct = 100 * (1 - ratio[16] / ratio[0])
 let leak_max_pct = vecmax(abs(leak))
+let pin_error_mv = vecmax(pin_error)
 let gain16 = 1 / ratio[16]
 
 echo "gain16 = $&gain16"
@@ -116,6 +149,7 @@ echo "span_down_pct = $&span_down_pct"
 echo "step_min_pct = $&step_min_pct"
 echo "step_max_pct = $&step_max_pct"
 echo "leak_max_pct = $&leak_max_pct"
+echo "pin_error_mv = $&pin_error_mv"
 let op_faults = counts[0]
 let wrong_codes = counts[1]
 echo "wrong_codes = $&wrong_codes"

@@ -32,6 +32,7 @@ STEP_TOLERANCE_PCT = 0.1
 TAP_WIRE = 2.0
 TREE_WIRE = {1: 1.0, 2: 1.5, 3: 3.0, 4: 6.0, 5: 5.0}
 CODE_WIRE = 10.0
+BIAS_WIRE = 5.0
 
 OUTPUT = Path(__file__).resolve().parent / "ladder.spice"
 
@@ -140,7 +141,7 @@ def nodeset_lines(top, segments, bottom_units):
 
 def ladder_lines(top, segments, bottom_units):
     taps = " ".join(f"tap{code}" for code in range(CODES))
-    lines = [".subckt ladder vdd vss top fb t0 t1 t2 t3 t4",
+    lines = [".subckt ladder vdd vss top fb t0 t1 t2 t3 t4 ibias",
              f"xstring top vss {taps} ladder_string", ""]
 
     # Newton steps from zero can put tens of volts across a unit, where the kit's field term turns the
@@ -153,6 +154,12 @@ def ladder_lines(top, segments, bottom_units):
     lines.append("* code complements")
     for bit in range(LEVELS):
         lines.append(f"xinv{bit} t{bit} t{bit}b vdd vss inv")
+    lines.append("")
+
+    # Open pins read as code 16. The pulls run from the buffer's bias, so they are off until the core runs.
+    lines.append("* open-pin pulls")
+    pins = " ".join(f"t{bit}" for bit in range(LEVELS))
+    lines.append(f"xpulls vdd vss ibias {pins} pulls")
     lines.append("")
 
     # level n picks between the pairs below it on code bit n-1, the even child when the bit is low
@@ -177,7 +184,7 @@ def ladder_lines(top, segments, bottom_units):
     lines.append(f"xfeedforward tap{MID_CODE} top sky130_fd_pr__cap_mim_m3_1 w={FEEDFORWARD_SIDE:g} l={FEEDFORWARD_SIDE:g}")
     lines.append("")
 
-    lines.append("* wire loads: tap straps, tree routes growing with their span, code lines along the tree")
+    lines.append("* wire loads: tap straps, tree routes growing with their span, code lines along the tree, bias to the pulls")
     for code in range(CODES):
         lines.append(f"Cw_tap{code} tap{code} vss {TAP_WIRE:g}f")
     for level in range(1, LEVELS + 1):
@@ -187,6 +194,7 @@ def ladder_lines(top, segments, bottom_units):
     for bit in range(LEVELS):
         lines.append(f"Cw_t{bit} t{bit} vss {CODE_WIRE:g}f")
         lines.append(f"Cw_t{bit}b t{bit}b vss {CODE_WIRE:g}f")
+    lines.append(f"Cw_ibias ibias vss {BIAS_WIRE:g}f")
     lines.append(".ends ladder")
     return lines
 
@@ -205,6 +213,7 @@ def netlist(vcore=VCORE):
         "",
         ".include build/netlist/tgate.spice",
         ".include build/netlist/inv.spice",
+        ".include build/netlist/pulls.spice",
         "",
     ]
     return "\n".join(head + string_lines(top, segments, bottom_units) + [""] + ladder_lines(top, segments, bottom_units)) + "\n"
