@@ -4,6 +4,7 @@ PYTHON ?= python3
 CORNER ?= tt
 TEMP ?= 27
 VDD ?= 1.8
+PASSIVES ?=
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 vpath %.sch cells/refcore cells/buffer cells/ladder
@@ -19,21 +20,24 @@ build/netlist/%.spice: %.sch
 	xschem -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' --rcfile $(XSCHEMRC) -o $(@D) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
 
-# regular netlists and sheets, typed out by their scripts
-.PHONY: ladder sheets
+# regular netlists, typed out by their scripts
+.PHONY: ladder
 ladder:
 	$(PYTHON) cells/ladder/ladder_gen.py
-
-sheets:
-	$(PYTHON) cells/refcore/refcore_sheets.py
 
 # the macro at one corner, after the production trim
 .PHONY: sim trim trim-tester
 sim: netlist
-	$(PYTHON) -m amitrim.cli sim --corner $(CORNER) --temp $(TEMP) --vdd $(VDD)
+	$(PYTHON) -m amitrim.cli sim --corner $(CORNER) --temp $(TEMP) --vdd $(VDD) $(if $(PASSIVES),--passives $(PASSIVES))
 
 trim: netlist
-	$(PYTHON) -m amitrim.cli trim --corner $(CORNER)
+	$(PYTHON) -m amitrim.cli trim --corner $(CORNER) $(if $(PASSIVES),--passives $(PASSIVES))
+
+# each block's shortest deck and the trimmed macro at the crossings of the ranges, outside CI
+JOBS ?= 2
+.PHONY: crossings
+crossings: netlist
+	$(PYTHON) -m amitrim.crossings -j $(JOBS) --output $(CURDIR)/doc/crossings.md
 
 trim-tester:
 	@test -n "$(CSV)" || { echo "usage: make trim-tester CSV=readings.csv" >&2; exit 2; }
@@ -48,12 +52,30 @@ test: pytest signoff
 pytest: netlist
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
+# the drawn core: Magic writes the GDS that sign-off judges
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout pex
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/refcore.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/refcore.tcl < /dev/null > build/layout/magic.log 2>&1 \
+		|| { tail -20 build/layout/magic.log >&2; exit 1; }
+	@test -s build/layout/refcore.gds || { tail -20 build/layout/magic.log >&2; \
+		echo "Magic wrote no build/layout/refcore.gds" >&2; exit 1; }
+	@grep refcore: build/layout/magic.log
+
+# DRC, LVS, extraction and the core's own row, then the macro on the extracted core
+pex: netlist layout
+	signoff run signoff/refcore.toml
+	signoff sim signoff/amitrimref.toml trim --corner tt --samples 0
+
 # parts of the flow that are not built yet (listed in signoff/pending)
-.PHONY: pex model yield datasheet
-pex model yield datasheet:
+.PHONY: model yield datasheet
+model yield datasheet:
 	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1
 
 .PHONY: clean

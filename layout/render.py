@@ -1,0 +1,25 @@
+"""Picture of the built core for the docs: $PYTHON_EXE layout/render.py [GDS] [PNG]"""
+import os
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+gds = sys.argv[1] if len(sys.argv) > 1 else "build/layout/refcore.gds"
+png = sys.argv[2] if len(sys.argv) > 2 else "doc/refcore_layout.png"
+if not os.path.isfile(gds):
+    sys.exit(f"{gds} is missing, run 'make layout' first")
+
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.load_layout(gds, True)
+view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"), True)
+view.max_hier()
+view.zoom_fit()
+
+box = view.box()
+width = 800
+height = round(width * box.height() / box.width())
+view.save_image_with_options(png, width, height, 0, 0, 0, db.DBox(), False)
+print(f"{png}: {width} x {height}, {os.path.getsize(png) // 1024} kB")
