@@ -4,10 +4,10 @@
 * vdsat without probing a device inside the core (the extracted core renumbers its devices).
 * Both stacks must stay deep in triode (well below 1) for the core's equations to hold.
 let mr_gate = v(xdut.vcore)
-let mr1_drain = v(xdut.xcore.xbmult.vr1)
-let mr1_source = v(xdut.xcore.xbmult.mr1n1)
-let mr2_drain = v(xdut.xcore.xtlbias.vr2)
-let mr2_source = v(xdut.xcore.xtlbias.mr2n1)
+let mr1_drain = v(xdut.xcore.vr1)
+let mr1_source = v(xdut.xcore.mr1n1)
+let mr2_drain = v(xdut.xcore.vr2)
+let mr2_source = v(xdut.xcore.mr2n1)
 alter vmr1_gate dc = mr_gate
 alter vmr1_drain dc = mr1_drain
 alter vmr1_source dc = mr1_source

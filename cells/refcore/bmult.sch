@@ -10,6 +10,11 @@ C {ipin.sym} -600 -380 0 0 {name=p3 lab=vcore}
 C {iopin.sym} -600 -340 0 0 {name=p4 lab=pgate}
 C {iopin.sym} -600 -300 0 0 {name=p5 lab=ngate}
 C {iopin.sym} -600 -260 0 0 {name=p6 lab=ibias}
+C {iopin.sym} -600 -220 0 0 {name=p7 lab=m2mid}
+C {iopin.sym} -600 -180 0 0 {name=p8 lab=vr1}
+C {iopin.sym} -600 -140 0 0 {name=p9 lab=mr1n1}
+T {m2mid vr1 mr1n1 are pins only so that the testbenches can read them by names
+that the schematic and the extracted core share} -560 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=MP2[1:0] L=16 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -530 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 -500 0 0 {name=l2 sig_type=std_logic lab=pgate}
