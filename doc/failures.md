@@ -9,6 +9,12 @@ Each failure met while designing, with its cause and the fix. Block figures come
 - **Mismatch sigma of 27 mV on vcore** with M3 and M5 as diodes at their own gates, because each pair current became a chain of differences between mirror currents. With both drains into node a and larger mirror units it is 7.5 mV over 20 draws at tt (refcore_op deck).
 - **Start-up took 1.2 to 1.5 ms**, because about 4.5 pF of MOS-resistor gate sat on vcore (W 2 um, L 19 um devices) and the injector let go at vcore near 0.5 V. The resistor devices are now W 1.2 um, L 10 um, and the core settles in about 140 us.
 - **The 100 ms ramp at ff, 70 C, 1.5 V started the core only near 1.45 V.** The startup's pull-down was a full copy of IP and matched the picoamp pull-up, so the injector never fired while IP crept at 30 pA. A weaker pull-down and a wider pull-up start it at 0.9 V.
+- **A supply dip to 0.3 V left the core idle for milliseconds.** The first start-up sensed the core's current against a fraction of IP, and a pull-up of one pfet under a pMOS diode that gave picoamps at ss, 0 C, 1.5 V. After the dip vcore sat near 0.32 V with the injector released, and vref came back after 19 ms. The start-up now releases kick only while vcore is near its level (MSV, gate on vcore) and IP really flows (MSD, a mirror of M1), in series, against a pull-up of four long pfets with their gates on vcore. Recovery from dips and forced states is 0.15 to 0.53 ms on the schematic core (brownout bench).
+- **A pull-up of one 0.42/20 pfet gave the core a second operating point at ff, 70 C.** It sourced some 100 nA once the core ran, more than MSD could sink, so kick settled part way up and the injector held the core at 0.84 uA. Four such pfets in series give 22 nA there and 5 nA at tt.
+- **An injector of W 0.42, L 20 gave no operating point at zero supply at ss.** The transient that starts the startup benches failed at t = 0. W 0.5 is in the same bin family and solves.
+- **Kick stayed low during a 100 us supply ramp**, because the pull-up carries only picoamps below 1 V of supply, so ready was high and did not hold the buffer. A 200 fF MIM capacitor from vdd to kick makes kick follow any fast ramp.
+- **ready rose 20 us after the injector let go**, while vcore was still 4% high from the injection, and vref peaked at 1.06 (tt) and 1.10 (fast) times its trimmed level on the 100 us ramp. ready now charges from a weak copy of IP into a 0.8 pF gate capacitor, so the buffer is released once vcore has settled (peaks 1.007 to 1.014).
+- **The extracted core recovered from a 0.5 V dip in 948 us against 1,023 us at first**, where the schematic took 523 us. The wiring on kick (56 fF) and ready (55 fF) slowed the start-up. The start-up got its own row with kick's devices beside the buses (kick 47 fF, ready 23 fF).
 
 ## Buffer
 
@@ -17,12 +23,16 @@ Each failure met while designing, with its cause and the fix. Block figures come
 - **Widening the bias mirror to W = 8 doubled its drain conductance**, since that width sits in another model bin. Back to W = 4.
 - **The pair had only 0.14 V of VDS at ff, 70 C** with the cascode gates on the nMOS stack bias. The cascode gates moved to the mirror node.
 - **Phase margin of 49.6 degrees** with a fast, 130 nA core and a 5 MOhm tap, from the pair's gate capacitance on the tap. Smaller pair and 1.6 pF Miller capacitors, 57 degrees on the block.
+- **The hold device leaked into gate_p at ff, 70 C.** An lvt pMOS of W 0.42, L 1 at zero VSG leaked 633 pA with ready high, which moved the offset by 1.3 mV and the gain from 72.5 to 71.6 dB. At L 8 it leaks 42 pA and still holds gate_p within 3.4 mV of vdd from 0.6 V of supply at ss, 0 C.
+- **A hold device of standard pfet let vref reach 0.6 V during the ramp at ss, 0 C**, because it needs 1.1 V of VSG there. The hold device is pfet_01v8_lvt.
 
 ## Ladder
 
 - **The feedback pole sat near 100 kHz**, from string, tree junction and wire capacitance, far below the plan's 0.8 MHz. Switches cut to W = 1 um and a 1 pF feedforward capacitor added from top to tap 16.
 - **Switch on-resistance of 4.9 MOhm** at a 0.85 V tap at ss, 0 C, 1.5 V, with both devices at L = 0.5 um. The pfet is now at L = 0.15 um, 470 kOhm at most.
 - **fb read 0.048% off at one code** under the default reltol at a high-impedance node. The ladder deck runs with tight tolerances.
+- **A single pfet of W 1, L 20 on ibias gave a pull of 7.5 nA instead of 2.5 nA**, since its narrower model bin has a lower threshold than Mbias. The pull-up is seven pfets of W 4, L 19 in series, in Mbias's own bin (2.06 nA at every corner).
+- **Pull-downs at 1:1 with their diode drew 2.39 nA at tt and 2.88 nA at fast** from a pin driven to vdd, through the drain voltage. They are L 12 against the diode's L 10 (2.01 and 2.42 nA).
 
 ## Simulation of the whole macro
 
@@ -32,3 +42,8 @@ Each failure met while designing, with its cause and the fix. Block figures come
 - **The startup benches could not take the trim's operating points** while their supply was a ramp from zero, because optran starts the supply at its ramp's first value. The supply is flat at vdd while the trim runs and starts from zero only for the ramp.
 - **A drift run at the slow corner took 148 s.** After one refused point, the optran setting stayed on for the rest of the temperature loop, so every later step became a 2 ms transient. The drift and line loops now turn ngspice's default back on after each checked point (74 s at slow).
 - **Deck slips in ngspice's control language.** A `>` inside `let` is taken as an output redirect and wrote stray files, so comparisons use `gt` and `lt`. A `reset` between the two injections of the Tian probe dropped the first AC plot, so the probe's sources are switched with `alter` on their AC magnitudes instead. `meas` does not accept `vdb()` of a computed vector, so the loop gain in dB is a vector of its own.
+- **The MOS resistors' vds/vdsat could not be read from the extracted core**, whose devices are renumbered. The drift bench copies the node voltages of each stack's top unit onto a replica of the unit in the bench and reads its vds and vdsat. Nets that benches read inside the core (a, b, s1, s2, vr1, vr2, the stack nodes) are brought up to refcore's own level, where the schematic and the extracted core name them alike.
+- **Magic's DRC found 106 n-diffusions more than 15 um from a p-tap** (LU.2), with only a ring around the nMOS region. The layout has tap strips between the rows, joined to the rings.
+- **The centroid array's rows had different heights**, because rows holding M6 or M7 need one more track, so the pairs' centroids were off. Every row of a group has one channel height.
+- **A let vector made in one analysis was missing in the next**, since every analysis opens a plot of its own. Values carried across analyses go in variables or the const plot (a string variable rounds to six digits).
+- **ngspice's @ probe cannot name a device of an instance array**, since it ends the name at the first ], so array units are listed with show in the block decks.
