@@ -35,11 +35,11 @@ set unit {
 set pullup {0.42 20}
 set sense {2 1}
 set sink {4 2}
-set injector {0.5 20}
+set injector {1 20}
 set readyup {0.42 20}
 set readydown {1 1}
 set delay {10 10}
-set kick {10 10}
+set kick {14 14}
 foreach {name model size nets} {
     msu1 p pullup {pull1 vcore vdd}
     msu2 p pullup {pull2 vcore pull1}
@@ -267,13 +267,15 @@ set y [expr {[lindex $bases end] - 0.2}]
 box [um $x] [um $y] [um $x] [um $y]
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 ck w [lindex $kick 0] l [lindex $kick 1]
 set vdd [dict get $bus vdd]
-rect metal4 [expr {$vdd - 0.2}] [expr {$y + 4.8}] [expr {$x + 5.0}] [expr {$y + 5.2}]
-square via3 $vdd [expr {$y + 5.0}] 0.32
-rect metal4 [expr {$x + 11.36}] [expr {$y + 10.0}] [expr {$x + 11.84}] [expr {$y + 11.5}]
-rect metal4 [expr {[dict get $bus kick] - 0.2}] [expr {$y + 11.1}] [expr {$x + 11.84}] [expr {$y + 11.5}]
-square via3 [dict get $bus kick] [expr {$y + 11.3}] 0.32
-dict lappend reach vdd [expr {$y + 5.0}]
-dict lappend reach kick [expr {$y + 11.3}]
+set side [lindex $kick 0]
+set middle [expr {$side / 2.0}]
+rect metal4 [expr {$vdd - 0.2}] [expr {$y + $middle - 0.2}] [expr {$x + $middle}] [expr {$y + $middle + 0.2}]
+square via3 $vdd [expr {$y + $middle}] 0.32
+rect metal4 [expr {$x + $side + 1.36}] [expr {$y + $side}] [expr {$x + $side + 1.84}] [expr {$y + $side + 1.5}]
+rect metal4 [expr {[dict get $bus kick] - 0.2}] [expr {$y + $side + 1.1}] [expr {$x + $side + 1.84}] [expr {$y + $side + 1.5}]
+square via3 [dict get $bus kick] [expr {$y + $side + 1.3}] 0.32
+dict lappend reach vdd [expr {$y + $middle}]
+dict lappend reach kick [expr {$y + $side + 1.3}]
 
 # pMOS in one n-well with its n-tap ring, tied to vdd
 set well [expr {$top + 2.4}]

@@ -33,11 +33,11 @@ C {lab_pin.sym} 20 -150 0 1 {name=l16 sig_type=std_logic lab=vdd}
 T {Pull-up on kick, four 0.42/20 in series with their gates at vcore.
 Strong while vcore is low, about 5 nA at tt once the core runs
 and under 30 nA at ff, 70 C, 1.95 V, well below what MSD sinks} 60 -640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 100 0 0 {name=CK model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 100 0 0 {name=CK model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 70 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 200 130 0 1 {name=l18 sig_type=std_logic lab=kick}
-T {About 200 fF from vdd, so kick follows a supply ramp
-or the return from a dip before any current flows} 240 150 0 0 0.2 0.2 {}
+T {About 400 fF from vdd, so kick follows a supply ramp, and the return
+from a deep dip fires the injector whatever state the core was left in} 240 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=MSV L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -130 0 1 {name=l19 sig_type=std_logic lab=kick}
 C {lab_pin.sym} 380 -100 0 0 {name=l20 sig_type=std_logic lab=vcore}
@@ -54,14 +54,14 @@ C {lab_pin.sym} 420 100 0 1 {name=l26 sig_type=std_logic lab=vss}
 T {Mirror of M1, about 4 IP, so kick is also released only
 while IP really flows. Either sense alone misses a state
 left by a supply dip (vcore or ngate still charged)} 460 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -300 0 0 {name=MSI L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -300 0 0 {name=MSI L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -330 0 1 {name=l27 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 780 -300 0 0 {name=l28 sig_type=std_logic lab=kick}
 C {lab_pin.sym} 820 -270 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 -300 0 1 {name=l30 sig_type=std_logic lab=vss}
 T {Injector, pulls pgate down while kick is high.
-Long so that it injects a few uA at most.
-W 0.5 because W 0.42 at L 20 gave no ss operating point at zero supply} 860 -340 0 0 0.2 0.2 {}
+Long so that it injects a few uA at most. W 1 so that it
+already conducts at the 0.6 V that kick reaches on a dip's return} 860 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MRP L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 0 0 0 {name=l32 sig_type=std_logic lab=pgate}
