@@ -27,7 +27,9 @@ Its core is a resistorless threshold-voltage reference of subthreshold MOSFETs w
 | vdd | supply | 1.5 V to 1.95 V |
 | vss | ground | substrate and return |
 | vref | output | 1.000 V after trim, sources 0 to 5 uA into 20 pF |
-| t4 to t0 | input | static trim code at CMOS levels of vdd, 31 gives the highest output |
+| t4 to t0 | input | static trim code at CMOS levels of vdd, 31 gives the highest output; an open pin reads as the mid-scale code 16 |
+
+Drive the code pins from logic on vdd with edges under 1 us. A code that changes slowly lets both halves of the switch tree conduct for a while, and the first circuit's vref then rose by 38 mV for 24 us.
 
 ## Results
 
@@ -62,16 +64,24 @@ The project adds three rows of its own, because a settling time measured against
 
 | Block | Ports | Source |
 |---|---|---|
-| refcore | vdd vss vcore ibias | cells/refcore: startup, bmult and tlbias as xschem sheets (typed out by refcore_sheets.py), refcore.spice above them |
-| buffer | vdd vss inp inn out ibias | cells/buffer/buffer.sch |
-| ladder | vdd vss top fb t0 t1 t2 t3 t4 | cells/ladder: tgate and inv sheets, ladder.spice typed out by ladder_gen.py |
+| refcore | vdd vss vcore ibias ready | cells/refcore: startup, bmult and tlbias as xschem sheets, refcore.spice above them; drawn by layout/refcore.tcl |
+| buffer | vdd vss inp inn out ibias ready | cells/buffer/buffer.sch |
+| ladder | vdd vss top fb t0 t1 t2 t3 t4 ibias | cells/ladder: tgate, inv and pulls sheets, ladder.spice typed out by ladder_gen.py |
 | amitrimref | vdd vss vref t0 t1 t2 t3 t4 | cells/amitrimref.spice |
 
-The core runs five branches of IP (about 19 nA at tt and 27 C) and sinks 4 IP from the buffer's bias pin. Every device but the MOS resistors is in weak inversion. MR1 and MR2 are stacks of five equal nfet_01v8 (W 1.2 um, L 10 um) in deep triode with their gates at vcore, in the same model bin as M4. The buffer is a two-stage Miller OTA with an nMOS input pair and a Monticelli class-AB output whose pMOS side is all pfet_01v8_lvt. The ladder steps the output by 0.75% a code, so it spans 11.9% above and 11.3% below the mid-scale code 16.
+The core runs five branches of IP (about 19 nA at tt and 27 C) and sinks 4 IP from the buffer's bias pin. Every device but the MOS resistors is in weak inversion. MR1 and MR2 are stacks of five equal nfet_01v8 (W 1.2 um, L 10 um) in deep triode with their gates at vcore, in the same model bin as M4. The buffer is a two-stage Miller OTA with an nMOS input pair and a Monticelli class-AB output whose pMOS side is all pfet_01v8_lvt. The ladder steps the output by 0.75% a code, so it spans 11.9% above and 11.3% below the mid-scale code 16. Matched units are xschem instance arrays, so each unit draws its own mismatch.
+
+### Start-up and brown-out
+
+The zero-current state of the core is stable too, so the start-up injects current into the pMOS mirror gate while a node called kick is high. Kick is released only while two things hold at once: vcore is near its level (an nfet with its gate on vcore, which tracks the core's threshold) and IP really flows (a mirror of M1). Either sense alone misses some state left by a supply dip, where vcore or the mirror gate still holds charge. A pull-up of four long pfets with their gates on vcore fights the two senses, and a 0.4 pF capacitor from vdd makes kick follow a supply ramp and the return from a deep dip. The start-up also drives ready, which is cleared while kick is high and charges from a weak copy of IP into 0.8 pF. Until ready is high the buffer's output pMOS is held off, so vref does not follow the supply up a ramp while ibias is still zero, and the buffer is released only after vcore has settled from the injection.
+
+### Code pins
+
+Each code pin has a pull of about 2 nA, t4 up and t0 to t3 down, so an open pin reads as code 16. The pulls are mirrors of the buffer's bias diode on ibias, zero until the core runs, and cost 2 nA at codes 16 to 31 and 4 nA at codes 0 to 15.
 
 ## Trim
 
-The trim reads the output at codes 8 and 24, takes the ratio per code, picks the code nearest 1.000 V, reads one code either side and keeps the nearest. It runs on the transistor circuit (`make trim`) or from tester readings (`make trim-tester`). A readings file holds one `code,volts` pair a line, with an optional `code,volts` header. A missing, garbled, out-of-range or non-monotonic file is refused with the line at fault, and a file that lacks a code the search needs is answered with the codes to measure next:
+The trim reads the output at codes 8 and 24, takes the ratio per code, picks the code nearest 1.000 V, reads one code either side and keeps the nearest. A die whose best code leaves the output outside 0.990 V to 1.010 V (edges included) is rejected: the command prints the best code and its reading, says that the die is outside the window, and exits non-zero. The trim bench that signoff runs prints the same reject as the figure `rejected` and exits zero, so a rejected mismatch sample fails the trimmed-output rows with its reading. The trim runs on the transistor circuit (`make trim`) or from tester readings (`make trim-tester`). A readings file holds one `code,volts` pair a line, with an optional `code,volts` header. A missing, garbled, out-of-range or non-monotonic file is refused with the line at fault, and a file that lacks a code the search needs is answered with the codes to measure next:
 
 ```
 $ make trim-tester CSV=tests/cases/tester_first_pass.csv
@@ -80,7 +90,7 @@ tests/cases/tester_first_pass.csv: readings needed at code 19, 20, 21; measure t
 
 ## Using it
 
-On a fresh machine of this kind (the SKY130 kit in `$PDK_ROOT`, ngspice, xschem and signoff installed), two commands set everything up:
+On a fresh machine of this kind (the SKY130 kit in `$PDK_ROOT`, ngspice, xschem, Magic, Netgen, KLayout and signoff installed), two commands set everything up:
 
 ```
 python3 -m pip install -r requirements.txt && make sim
@@ -89,14 +99,17 @@ make test
 
 | Command | What it does |
 |---|---|
-| `make sim CORNER=ss TEMP=0 VDD=1.5` | trims at 27 C and 1.8 V on that process corner, then prints vref, vcore and the supply current at the asked temperature and supply (defaults tt, 27, 1.8) |
+| `make sim CORNER=ss TEMP=0 VDD=1.5` | trims at 27 C and 1.8 V on that process corner, then prints vref, vcore and the supply current at the asked temperature and supply (defaults tt, 27, 1.8); `PASSIVES=low` or `high` sets the resistor and capacitor corner apart from the process |
 | `make trim CORNER=ff` | the production trim on the transistor circuit: readings, code and trimmed output |
 | `make trim-tester CSV=meas.csv` | the same from tester readings |
 | `make test` | the project's tests, then `signoff run` on every configuration in signoff/ |
 | `make netlist` | xschem netlists of every sheet, into build/netlist |
-| `make ladder`, `make sheets` | type out cells/ladder/ladder.spice and the core's sheets again |
+| `make ladder` | types out cells/ladder/ladder.spice again |
+| `make layout` | draws the core with Magic into build/layout/refcore.gds |
+| `make pex` | draws the core, runs `signoff run signoff/refcore.toml` (DRC in KLayout and Magic, LVS, extraction and the core's own row), then trims the macro on the extracted core at tt |
+| `make crossings` | each block's shortest deck and the trimmed macro at the crossings of the ranges, written to doc/crossings.md |
 
-Corners for `make sim` and `make trim` are tt, ss, ff, sf and fs; ss takes the kit's high resistor and capacitor corner and ff the low one. `make pex`, `make model`, `make yield` and `make datasheet` are not built yet and stop with an error.
+Corners for `make sim` and `make trim` are tt, ss, ff, sf and fs; ss takes the kit's high resistor and capacitor corner and ff the low one. `make model`, `make yield` and `make datasheet` are not built yet and stop with an error.
 
 ## Sign-off
 
@@ -124,6 +137,7 @@ In the same run the planted circuit fault (an extra zero in the multiplier of th
 | cells | the circuits |
 | benches | the whole-macro testbenches that signoff runs, and block decks in benches/blocks |
 | amitrim | the trim search, the tester readings, and the ngspice driver behind `make sim` and `make trim` |
-| signoff | the sign-off configuration, its locked limits and the pending list |
+| layout | the Magic script that draws the core, and the KLayout script behind doc/refcore_layout.png |
+| signoff | the sign-off configurations (the macro, and the drawn core), their locked limits and the pending list |
 | tests | pytest tests of the trim search, the ladder script and the core's model bins, with their cases and the planted faults |
-| doc | design review and design failures |
+| doc | design review, design failures, the crossings and the core's layout |
