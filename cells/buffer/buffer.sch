@@ -168,16 +168,19 @@ C {lab_pin.sym} 1240 320 0 1 {name=l80 sig_type=std_logic lab=vss}
 T {1 unit, must equal Msource_gate
 or the difference shows as offset} 1200 370 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -200 0 0 {name=Cc_p model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -200 0 0 {name=Cc_p model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -230 0 1 {name=l81 sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} 1500 -170 0 1 {name=l82 sig_type=std_logic lab=out}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 100 0 0 {name=Cc_n model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 100 0 0 {name=Cc_n[1:0] model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 70 0 1 {name=l83 sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 1500 130 0 1 {name=l84 sig_type=std_logic lab=out}
-T {split Miller capacitors, 1.6 pF each,
-about 18 kHz of loop crossover. Bottom
-plate on out, where its parasitic is harmless} 1480 160 0 0 0.2 0.2 {}
+T {Miller capacitors, 0.4 pF on gate_p and
+2 x 1.38 pF on gate_n, about 24 kHz of loop
+crossover. gate_n sits on vss, so the larger share
+goes there. A small Cc_p still has to stay for
+5 uA, where Mout_n is off. Without it the
+loop oscillates at 5 uA. Bottom plates on out} 1480 160 0 0 0.2 0.2 {}
 
 C {capa.sym} 1800 -200 0 0 {name=Cw1 value=5f m=1}
 C {lab_pin.sym} 1800 -230 0 1 {name=l85 sig_type=std_logic lab=out}
@@ -217,3 +220,87 @@ lvt so that it holds from 0.6 V of supply at ss 0 C.
 L=8 leaks 42 pA into gate_p at ff 70 C with ready high.
 L=1 leaked 630 pA (1.3 mV of offset), and L=20
 no longer held gate_p at 0.6 V} 1280 -610 0 0 0.2 0.2 {}
+
+T {supply-step injector} 2200 -440 0 0 0.3 0.3 {}
+T {A supply step must move gate_p with vdd, but Cc_p holds it to out.
+These devices push C dvdd/dt into gate_p, both ways, so that
+the output pMOS keeps its VSG through 2 us supply edges} 2200 -400 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2220 -300 0 0 {name=Mrise_diode L=10 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2240 -330 0 1 {name=l210 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2200 -300 0 0 {name=l211 sig_type=std_logic lab=rise}
+C {lab_pin.sym} 2240 -270 0 1 {name=l212 sig_type=std_logic lab=rise}
+C {lab_pin.sym} 2240 -300 0 1 {name=l213 sig_type=std_logic lab=vdd}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2480 -300 0 0 {name=Mrise_out L=10 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2500 -330 0 1 {name=l214 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2460 -300 0 0 {name=l215 sig_type=std_logic lab=rise}
+C {lab_pin.sym} 2500 -270 0 1 {name=l216 sig_type=std_logic lab=gate_p}
+C {lab_pin.sym} 2500 -300 0 1 {name=l217 sig_type=std_logic lab=vdd}
+T {Rising edges: rise lags vdd on Crise, and the
+mirror sources the charging current into gate_p.
+lvt as Mload_out, so rise stays above fall down
+to 1.1 V of supply. 20 nA keeps the diode fast
+enough for 2 us edges. The injector's two 20 nA
+outputs on gate_p cost about 8 dB of loop gain} 2200 -250 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2220 -80 0 0 {name=Mfall_rise L=6 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2240 -110 0 1 {name=l218 sig_type=std_logic lab=rise}
+C {lab_pin.sym} 2200 -80 0 0 {name=l219 sig_type=std_logic lab=bias_n}
+C {lab_pin.sym} 2240 -50 0 1 {name=l220 sig_type=std_logic lab=fall}
+C {lab_pin.sym} 2240 -80 0 1 {name=l221 sig_type=std_logic lab=vss}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2480 -80 0 0 {name=Mfall_gate L=6 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2500 -110 0 1 {name=l222 sig_type=std_logic lab=gate_p}
+C {lab_pin.sym} 2460 -80 0 0 {name=l223 sig_type=std_logic lab=bias_n}
+C {lab_pin.sym} 2500 -50 0 1 {name=l224 sig_type=std_logic lab=fall}
+C {lab_pin.sym} 2500 -80 0 1 {name=l225 sig_type=std_logic lab=vss}
+T {Falling edges: Cfall pulls fall down and both
+gates sink more. Mfall_gate takes the charge out
+of gate_p, and Mfall_rise drags rise down with vdd.
+Without Mfall_rise, rise stays high after a fall and
+the mirror starves gate_p for 30 us, which lifted out
+by 6% during a 1.1 V dip. Matched pair, so the 20 nA
+of Mrise_out and Mfall_gate cancel at gate_p} 2200 -30 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2220 240 0 0 {name=Mfall_diode[1:0] L=6 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2240 210 0 1 {name=l226 sig_type=std_logic lab=fall}
+C {lab_pin.sym} 2200 240 0 0 {name=l227 sig_type=std_logic lab=fall}
+C {lab_pin.sym} 2240 270 0 1 {name=l228 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2240 240 0 1 {name=l229 sig_type=std_logic lab=vss}
+T {2 units under the two gates copy the bias_n
+stack, so each gate carries 20 nA. The diodes
+also soak up Cfall on rising edges, so fall
+never sticks} 2200 290 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -200 0 0 {name=Crise model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2800 -230 0 1 {name=l230 sig_type=std_logic lab=rise}
+C {lab_pin.sym} 2800 -170 0 1 {name=l231 sig_type=std_logic lab=vss}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 100 0 0 {name=Cfall model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2800 70 0 1 {name=l232 sig_type=std_logic lab=fall}
+C {lab_pin.sym} 2800 130 0 1 {name=l233 sig_type=std_logic lab=vdd}
+T {Crise 0.5 pF and Cfall 1 pF. Cfall feeds both
+gates, so it is twice Crise. 0.5 pF is what gate_p
+needs (Cc_p and its wiring). A larger Crise makes up
+for the diode's lag on rising edges but overshoots
+on falling ones, where the charge arrives at once.
+Bottom plates on vss and vdd} 2780 160 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -500 0 0 {name=Ctrack model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2800 -530 0 1 {name=l238 sig_type=std_logic lab=gate_p}
+C {lab_pin.sym} 2800 -470 0 1 {name=l239 sig_type=std_logic lab=vdd}
+T {0.5 pF ties gate_p to vdd and halves what is left
+of the injector's error on either edge. 1 pF did
+better on steps but cost 8 degrees of margin and
+6 us of load-step settling. Bottom plate on vdd} 2780 -450 0 0 0.2 0.2 {}
+
+C {capa.sym} 3100 -200 0 0 {name=Cw6 value=2f m=1}
+C {lab_pin.sym} 3100 -230 0 1 {name=l234 sig_type=std_logic lab=rise}
+C {lab_pin.sym} 3100 -170 0 1 {name=l235 sig_type=std_logic lab=vss}
+
+C {capa.sym} 3100 100 0 0 {name=Cw7 value=2f m=1}
+C {lab_pin.sym} 3100 70 0 1 {name=l236 sig_type=std_logic lab=fall}
+C {lab_pin.sym} 3100 130 0 1 {name=l237 sig_type=std_logic lab=vss}
+T {injector nets run to
+their capacitors} 3080 160 0 0 0.2 0.2 {}
