@@ -10,7 +10,7 @@ vbias ibias load 0
 xload load load vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 
 .control
-save vcore xcore.xbmult.vr1 xcore.xtlbias.vr2
+save vcore xcore.vr1 xcore.vr2
 dc temp 0 70 1
 meas dc vcore_0 find v(vcore) at=0
 meas dc vcore_27 find v(vcore) at=27
@@ -25,11 +25,9 @@ foreach degrees 0 70
   option temp=$degrees
   op
   let ip_na_$degrees = 1e9 * @m.xcore.xbmult.xm1.msky130_fd_pr__nfet_01v8[id]
-  let drop_od_mr1_$degrees = v(xcore.xbmult.vr1) / (v(vcore) - @m.xcore.xbmult.xmr1e.msky130_fd_pr__nfet_01v8[vth])
-  let drop_od_mr2_$degrees = v(xcore.xtlbias.vr2) / (v(vcore) - @m.xcore.xtlbias.xmr2e.msky130_fd_pr__nfet_01v8[vth])
-  let vds_vdsat_mr1_$degrees = @m.xcore.xbmult.xmr1e.msky130_fd_pr__nfet_01v8[vds] / @m.xcore.xbmult.xmr1e.msky130_fd_pr__nfet_01v8[vdsat]
-  let vds_vdsat_mr2_$degrees = @m.xcore.xtlbias.xmr2e.msky130_fd_pr__nfet_01v8[vds] / @m.xcore.xtlbias.xmr2e.msky130_fd_pr__nfet_01v8[vdsat]
-  print ip_na_$degrees drop_od_mr1_$degrees drop_od_mr2_$degrees vds_vdsat_mr1_$degrees vds_vdsat_mr2_$degrees
+  let vr1_mv_$degrees = 1e3 * v(xcore.vr1)
+  let vr2_mv_$degrees = 1e3 * v(xcore.vr2)
+  print ip_na_$degrees vr1_mv_$degrees vr2_mv_$degrees
 end
 .endc
 

@@ -27,20 +27,20 @@ let running = ip_na gt 5 and vcore_v gt 0.5
 print running
 
 * MOS resistor stacks (their vds/vdsat is read in the drift testbench)
-let vr1_mv = 1e3 * v(xcore.xbmult.vr1)
-let vr2_mv = 1e3 * v(xcore.xtlbias.vr2)
+let vr1_mv = 1e3 * v(xcore.vr1)
+let vr2_mv = 1e3 * v(xcore.vr2)
 print vr1_mv vr2_mv
 
 * mirror outputs and the devices that must stay saturated
 let vsd_mp1 = v(vdd) - v(xcore.ngate)
-let vsd_mp4 = v(vdd) - v(xcore.xtlbias.a)
-let vsd_mp6 = v(vdd) - v(xcore.xtlbias.b)
+let vsd_mp4 = v(vdd) - v(xcore.a)
+let vsd_mp6 = v(vdd) - v(xcore.b)
 let vsd_mp7 = v(vdd) - v(vcore)
-let vds_ms1 = v(xcore.xtlbias.s1)
-let vds_ms2 = v(xcore.xtlbias.s2)
+let vds_ms1 = v(xcore.s1)
+let vds_ms2 = v(xcore.s2)
 let vds_mb = v(ibias)
-let vds_m5 = v(xcore.xtlbias.a) - v(xcore.xtlbias.s2)
-let vds_m2_upper = v(xcore.pgate) - v(xcore.xbmult.m2mid)
+let vds_m5 = v(xcore.a) - v(xcore.s2)
+let vds_m2_upper = v(xcore.pgate) - v(xcore.m2mid)
 print vsd_mp1 vsd_mp4 vsd_mp6 vsd_mp7 vds_ms1 vds_ms2 vds_mb vds_m5 vds_m2_upper
 let headroom_min_v = vsd_mp1
 foreach name vsd_mp4 vsd_mp6 vsd_mp7 vds_ms1 vds_ms2 vds_mb vds_m5 vds_m2_upper
