@@ -123,10 +123,103 @@ Each case was run on the first whole circuit before it was entered here.
    * - 4
      - No bench uses the extracted core, which every binding row requires, so a drawn core worse
        than its schematic would pass.
-     - Once the core is drawn it gets a configuration of kind analog (DRC, LVS, extraction), and
-       every binding bench includes the extracted core, with mismatch where sampled, and fails
-       without it.
-     - not built yet (pending)
+     - The core is drawn (layout/refcore.tcl) and has its configuration of kind analog (DRC, LVS,
+       extraction and its own row). The models configuration names the same layout, so every bench
+       simulates the extracted core, with the kit's mismatch where sampled.
+     - fixed
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was simulated outside CI at the crossings, with supply ramps of 1 us and
+10 ms, supply dips, open code pins, slow code edges and untrimmable dies. The plan was revised from
+what failed, and the revision was reviewed again before the circuit was changed. Each case below was
+run on the first circuit before it was entered here, and each has the row, bench or test named
+beside it. Figures are from the sign-off run quoted in the README unless a deck is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 24 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 10
+     - The production trim accepted a die that it cannot trim: readings that reach only 0.962 V at
+       code 31 gave code 31 and exit 0, and a die at 1.030 V at code 0 likewise.
+     - high
+     - A die whose best code reads outside 0.990 V to 1.010 V is rejected with its best code and
+       reading and a non-zero exit, from `make trim` and `make trim-tester`. The signoff trim bench
+       prints the reject as the figure ``rejected`` and exits zero.
+     - tests/test_trim.py: both directions, a die exactly at each edge (accepted), one just outside
+       (rejected), the tester cases, and the bench's figures on a rejected die.
+     - fixed
+   * - 11
+     - After a supply dip to 0.3 V at ss, 1.5 V, 0 C, vcore sat near 0.32 V with the injector
+       released, and vref came back after 19 ms (3.1 ms after a dip to 0.5 V).
+     - high
+     - The start-up releases kick only while vcore is near its level and IP flows, two senses in
+       series, against a pull-up on vcore that does not scale with IP. A capacitor from vdd to kick
+       fires the injector on the return from a deep dip.
+     - brownout bench: dips to 0, 0.3, 0.5, 0.8, 1.1 and 1.4 V (2 us edges, 50 us) and three forced
+       partial states (.ic on vcore and the mirror gate), row brownout_recovery (1 ms) at every
+       corner.
+     - fixed
+   * - 12
+     - vref peaked at 1.15 to 1.23 V on the 100 us ramp and 1.93 V on a 1 us ramp at fast, because
+       with ibias at zero the Miller capacitor kept the output pMOS gate near vref while vdd rose.
+     - medium
+     - The start-up's ready signal holds the output pMOS gate at vdd (Mhold, lvt) until the core
+       has settled, and kick follows the ramp through its capacitor.
+     - rows startup_peak and startup_slow_peak (at most 1.05 times the trimmed level) at every
+       corner.
+     - fixed
+   * - 13
+     - Open code pins read code 31 (1.119 V), and t4 at 0.72 V drew 1.135 uA. A rail-gated long
+       pull draws 0.5 to 3.5 uA.
+     - medium
+     - Pulls of about 2 nA, mirrors of the buffer's bias diode, t4 up and t0 to t3 down.
+     - openpins bench (rows openpins_code at every corner, openpins_current at tt); idd bench at
+       codes 15 and 16 (rows supply_current_code15 and supply_current_code16).
+     - fixed
+   * - 14
+     - The buffer's multi-unit devices used mult, so the units of one device shared one mismatch
+       draw.
+     - medium
+     - Every matched device is an instance array. Note that the kit already scales a mult device's
+       mismatch by the square root of mult, so the spread of each device was right and only the
+       correlation between its units was missing. Over 20 seeds at tt the buffer's offset sigma
+       read 2.24 mV before and 2.87 mV after the split (buffer_op deck), which 20 samples cannot
+       tell apart.
+     - mismatch rows run again; untrimmed spread per corner in the README.
+     - fixed
+   * - 15
+     - The extracted core is flat and renumbered, so the probes of MR1 and MR2 and the core margins
+       voided drift and line.
+     - medium
+     - The nets that benches read are brought up to the core's own level, where both netlists name
+       them alike. Each stack's vds/vdsat is read from a replica of its top unit in the bench, set
+       to the unit's node voltages.
+     - drift and line run on the extracted core at every corner.
+     - fixed
+   * - 16
+     - Headroom margins and the stacks' vds/vdsat were printed and gated nothing.
+     - low
+     - Rows of the project's configuration.
+     - rows margin_pstack, margin_nstack, margin_tail, margin_core (worst of 0 C, 27 C and 70 C at
+       1.5 V) and mr_triode (worst of 0 C and 70 C) at every corner.
+     - fixed
+   * - 17
+     - The drawn core recovered from a 0.5 V dip at slow in 948 us against 523 us for its schematic,
+       because the wiring on kick and ready slowed the start-up.
+     - medium
+     - The kick capacitor grew to 0.4 pF and the injector to W 1 um, so the return from a deep dip
+       restarts the core whatever state it was left in.
+     - brownout bench on the extracted core at every corner.
+     - fixed
 
 Changes since the plan
 ----------------------
