@@ -2,7 +2,8 @@
 .include benches/fixture.inc
 * flat while the trim runs, then a ramp from zero
 .param ramp_from={vdd}
-vsup vdd 0 dc {vdd} pwl(0 {ramp_from} 100u {vdd})
+.param ramp_time=100u
+vsup vdd 0 dc {vdd} pwl(0 {ramp_from} {ramp_time} {vdd})
 
 .control
 .include benches/trim.inc
@@ -23,5 +24,13 @@ let vfinal = v_end
 meas tran vpeak max v(vref)
 let peak_ratio = vpeak / $startup_trimmed
 print settle_us rise_us vfinal peak_ratio
+
+* peak of a 1 us ramp, reported only
+alterparam ramp_time=1u
+reset
+tran 0.1u 400u
+meas tran vpeak_1us max v(vref)
+let peak_ratio_1us = vpeak_1us / $startup_trimmed
+print peak_ratio_1us
 .endc
 .end

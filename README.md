@@ -33,32 +33,50 @@ Drive the code pins from logic on vdd with edges under 1 us. A code that changes
 
 ## Results
 
-Every figure below comes from one whole sign-off run (`signoff run signoff/amitrimref.toml`, commit 1051b42, 2026-12-24), on the schematic of every block: the core is not drawn yet, so nothing here is from an extracted layout. Each row is the worst value over the corners and mismatch samples that the row names, after the production trim. Corners are tt (1.8 V, 27 C), slow (ss with high resistor and capacitor corners, 1.5 V, 0 C) and fast (ff with low ones, 1.95 V, 70 C). Mismatch rows take 20 fixed-seed samples at each corner they name.
+Every figure below comes from one whole sign-off run (`signoff run signoff/amitrimref.toml` inside `.ci/run`, on a clean clone of commit 35c9e68, 2026-12-24). In every bench the core is the drawn refcore, extracted with its wiring capacitance, and the buffer and the ladder are their schematics with estimated wire loads, so "extracted core" in the table means that mix. Each row is the worst value over the corners and mismatch samples that the row names, after the production trim. Corners are tt (1.8 V, 27 C), slow (ss with high resistor and capacitor corners, 1.5 V, 0 C) and fast (ff with low ones, 1.95 V, 70 C). Mismatch rows take 20 fixed-seed samples at each corner they name.
 
 | Figure | Limit | Worst | Where | From |
 |---|---|---|---|---|
-| Trimmed output, tt, 27 C, 1.8 V | 0.990 V to 1.010 V | 1.0001 V | tt | schematic |
-| Trimmed output, every corner | 0.990 V to 1.010 V | 0.9972 V | slow | schematic |
-| Trimmed output, each mismatch sample | 0.990 V to 1.010 V | 1.0036 V (0.9967 V to 1.0036 V) | fast, sample 8 | schematic |
-| Untrimmed output (code 16), reported | none | 0.963 V to 1.039 V | all samples | schematic |
-| Trim range above code 16 | at least 10% | 11.87% | slow | schematic |
-| Trim range below code 16 | at least 10% | 11.30% | tt | schematic |
-| Drift, box method, 0 to 70 C | at most 150 ppm/C | 18.7 ppm/C | fast | schematic |
-| Drift, each mismatch sample (stretch) | at most 100 ppm/C | 31.8 ppm/C | tt, sample 5 | schematic |
-| Output change, 1.5 V to 1.95 V, 27 C | at most 1% | 0.285% | fast | schematic |
-| Supply current, tt, 27 C, 1.8 V, no load | at most 1.0 uA | 0.584 uA | tt | schematic |
-| Phase margin, 20 pF, 0 and 5 uA | at least 45 deg | 64.5 deg | fast, no load | schematic |
-| Settling after a 0 to 5 uA step, slow, 0 C | at most 100 us | 29.6 us (droop 167 mV) | slow | schematic |
-| Settling after a 100 us supply ramp | at most 1000 us | 171 us | slow | schematic |
+| Trimmed output, tt, 27 C, 1.8 V | 0.990 V to 1.010 V | 1.0003 V | tt | extracted core |
+| Trimmed output, every corner | 0.990 V to 1.010 V | 0.9974 V | slow | extracted core |
+| Trimmed output, each mismatch sample | 0.990 V to 1.010 V | 0.9966 V (0.9966 V to 1.0033 V) | fast, sample 1 | extracted core |
+| Untrimmed output (code 16), reported | none | 0.958 V to 1.031 V | all samples | extracted core |
+| Trim range above code 16 | at least 10% | 11.87% | slow | extracted core |
+| Trim range below code 16 | at least 10% | 11.29% | tt | extracted core |
+| Drift, box method, 0 to 70 C | at most 150 ppm/C | 17.4 ppm/C | fast | extracted core |
+| Drift, each mismatch sample (stretch) | at most 100 ppm/C | 31.9 ppm/C | tt, sample 14 | extracted core |
+| Output change, 1.5 V to 1.95 V, 27 C | at most 1% | 0.286% | fast | extracted core |
+| Supply current, tt, 27 C, 1.8 V, no load | at most 1.0 uA | 0.632 uA | tt | extracted core |
+| Phase margin, 20 pF, 0 and 5 uA | at least 45 deg | 77.8 deg | fast, no load | extracted core |
+| Settling after a 0 to 5 uA step, slow, 0 C | at most 100 us | 29.6 us | slow | extracted core |
+| Settling after a 100 us supply ramp | at most 1000 us | 423 us | fast | extracted core |
 | Model against transistors | at most 2 mV | not measured | | the model is not built yet |
 
-The project adds three rows of its own, because a settling time measured against the run's own final value also passes when the output settles at a wrong level:
+The untrimmed spread and the trimmed samples per corner, over the 20 samples of each:
+
+| Corner | Untrimmed mean | Untrimmed 3 sigma | Trimmed, worst sample |
+|---|---|---|---|
+| tt | 1.0004 V | 2.56% | 0.9968 V |
+| slow | 1.0196 V | 2.53% | 0.9966 V |
+| fast | 0.9810 V | 2.59% | 0.9966 V |
+
+The project adds rows of its own. The settled levels catch an output that settles at a wrong level, which a settling time measured against the run's own final value would pass. The others hold the start-up, brown-out, code-pin and headroom behaviour of the macro:
 
 | Figure | Limit | Worst | Where | From |
 |---|---|---|---|---|
-| Settled output after the 100 us ramp | 0.97 V to 1.03 V | 0.9954 V | slow | schematic |
-| Settled output after the load step | 0.97 V to 1.03 V | 0.9947 V | slow, 0 C | schematic |
-| Output 20 ms after a 100 ms ramp, against its trimmed level | -1% to 1% | 0.0003% | fast | schematic |
+| Settled output after the 100 us ramp | 0.97 V to 1.03 V | 0.9956 V | slow | extracted core |
+| Settled output after the load step | 0.97 V to 1.03 V | 0.9929 V | slow, 0 C | extracted core |
+| Output 20 ms after a 100 ms ramp, against its trimmed level | -1% to 1% | 0.0005% | fast | extracted core |
+| Peak during the 100 us ramp, against the trimmed level | at most 1.05 | 1.017 | slow | extracted core |
+| Peak during the 100 ms ramp, against the trimmed level | at most 1.05 | 1.0001 | fast | extracted core |
+| Back within 1% after a dip (0 V to 1.4 V) or a forced partial state | at most 1000 us | 390 us | fast | extracted core |
+| Output with every code pin open, against code 16 | at most 1 mV | 0.0001 mV | tt | extracted core |
+| Supply current with every code pin open, tt | at most 1.0 uA | 0.633 uA | tt | extracted core |
+| Supply current at codes 15 and 16, tt | at most 1.0 uA | 0.634 uA | code 15 | extracted core |
+| Headroom at 1.5 V beyond 0.1 V (class-AB pMOS, nMOS, tail, core), worst of 0, 27 and 70 C | at least 0 mV | 338, 317, 221, 37 mV | slow | extracted core |
+| vds/vdsat of the MOS resistors' top units, 0 C and 70 C | at most 0.1 | 0.024 | slow | extracted core |
+
+The drawn core passes its own configuration (`signoff run signoff/refcore.toml` in the same CI run): DRC clean in KLayout and Magic, LVS match of 85 devices and 5 ports, 24,847 um2 (151.5 um by 163.9 um, doc/refcore_layout.png), 1.35 pF of extracted wiring, and its own row, the drift of vcore alone over 0 to 70 C, at most 100 ppm/C. After each dip the brown-out bench also prints the peak of vref. Within 1.2 ms of a supply's return vref peaks at up to 1.063 times its trimmed level (fast, after the dip to 0.8 V), and at 1.070 over the whole run, dips included (brownout bench in the same run). No row limits that peak. The startup bench prints the peak of a 1 us ramp from zero, peak_ratio_1us, which no row limits either.
 
 ## Blocks
 
@@ -115,20 +133,22 @@ Corners for `make sim` and `make trim` are tt, ss, ff, sf and fs; ss takes the k
 
 The project needs `signoff`, the sign-off tool installed on this machine (`signoff help`). `make test` runs `signoff run signoff/amitrimref.toml`, which simulates every bench at the specification's corners and mismatch samples and holds each figure to the locked limits in signoff/amitrimref.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on the items in signoff/pending, which CI prints, and nothing is released while a binding row stands there.
 
-The sign-off run quoted under Results took 65 CPU minutes, 8.8 minutes of wall time with eight runs at a time on eight cores. On two cores it would take about 33 minutes, above the 30 minutes that CI aims at. The times below are the wall time of each run while all eight cores were busy, so they are upper bounds:
+The whole `.ci/run` quoted under Results took 9 minutes 40 seconds of wall time on eight cores, 9 minutes of it in the models configuration (538 s for its rows) and about 15 s in the core's own configuration. The runs of the rows took about 67 CPU minutes in all, so on two cores the whole run would take about 35 minutes, above the 30 minutes that CI aims at. The times below are the wall time of each run, read from the run folders while all eight cores were busy, so they are upper bounds:
 
 | Bench | Runs | Minutes, all runs | Longest run |
 |---|---|---|---|
-| trim | 63 | 28.8 | 60 s |
-| drift | 23 | 25.6 | 110 s |
-| loop | 6 | 3.3 | 82 s |
-| startup_slow | 3 | 2.6 | 60 s |
-| line | 3 | 2.4 | 58 s |
-| startup | 3 | 1.5 | 38 s |
-| loadstep | 1 | 0.8 | 48 s |
-| idd | 1 | 0.4 | 21 s |
+| drift | 23 | 31.8 | 150 s |
+| trim | 63 | 22.2 | 49 s |
+| brownout | 3 | 3.3 | 71 s |
+| line | 3 | 2.5 | 57 s |
+| loop | 6 | 2.1 | 34 s |
+| startup_slow | 3 | 1.7 | 41 s |
+| startup | 3 | 1.3 | 32 s |
+| openpins | 4 | 1.2 | 19 s |
+| loadstep | 1 | 0.7 | 41 s |
+| idd | 1 | 0.4 | 26 s |
 
-In the same run the planted circuit fault (an extra zero in the multiplier of the buffer's output nMOS, in tests/faults) raised the supply current to 1.54 uA against the limit of 1.0 uA, so the supply-current row caught it.
+In the same run the planted circuit fault (an extra digit in the buffer's output nMOS array, Mout_n[49:0] for Mout_n[4:0], in tests/faults) raised the supply current to 1.59 uA against the limit of 1.0 uA, so the supply-current row caught it, and the planted layout fault (M7's source drawn to s1 instead of s2) was caught by LVS.
 
 ## Layout of the project
 
