@@ -33,7 +33,7 @@ Drive the code pins from logic on vdd with edges under 1 us. A code that changes
 
 ## Results
 
-Every figure below comes from one whole sign-off run (`signoff run signoff/amitrimref.toml` inside `.ci/run`, on a clean clone of commit 35c9e68, 2026-12-24). In every bench the core is the drawn refcore, extracted with its wiring capacitance, and the buffer and the ladder are their schematics with estimated wire loads, so "extracted core" in the table means that mix. Each row is the worst value over the corners and mismatch samples that the row names, after the production trim. Corners are tt (1.8 V, 27 C), slow (ss with high resistor and capacitor corners, 1.5 V, 0 C) and fast (ff with low ones, 1.95 V, 70 C). Mismatch rows take 20 fixed-seed samples at each corner they name.
+Every figure below comes from one whole sign-off run (`signoff run signoff/amitrimref.toml` inside `.ci/run`, on a clean clone of commit 2a6957b, 2026-12-24; an earlier run at 35c9e68 gave the same figures). In every bench the core is the drawn refcore, extracted with its wiring capacitance, and the buffer and the ladder are their schematics with estimated wire loads, so "extracted core" in the table means that mix. Each row is the worst value over the corners and mismatch samples that the row names, after the production trim. Corners are tt (1.8 V, 27 C), slow (ss with high resistor and capacitor corners, 1.5 V, 0 C) and fast (ff with low ones, 1.95 V, 70 C). Mismatch rows take 20 fixed-seed samples at each corner they name.
 
 | Figure | Limit | Worst | Where | From |
 |---|---|---|---|---|
@@ -76,7 +76,7 @@ The project adds rows of its own. The settled levels catch an output that settle
 | Headroom at 1.5 V beyond 0.1 V (class-AB pMOS, nMOS, tail, core), worst of 0, 27 and 70 C | at least 0 mV | 338, 317, 221, 37 mV | slow | extracted core |
 | vds/vdsat of the MOS resistors' top units, 0 C and 70 C | at most 0.1 | 0.024 | slow | extracted core |
 
-The drawn core passes its own configuration (`signoff run signoff/refcore.toml` in the same CI run): DRC clean in KLayout and Magic, LVS match of 85 devices and 5 ports, 24,847 um2 (151.5 um by 163.9 um, doc/refcore_layout.png), 1.35 pF of extracted wiring, and its own row, the drift of vcore alone over 0 to 70 C, at most 100 ppm/C. After each dip the brown-out bench also prints the peak of vref. Within 1.2 ms of a supply's return vref peaks at up to 1.063 times its trimmed level (fast, after the dip to 0.8 V), and at 1.070 over the whole run, dips included (brownout bench in the same run). No row limits that peak. The startup bench prints the peak of a 1 us ramp from zero, peak_ratio_1us, which no row limits either.
+The drawn core passes its own configuration (`signoff run signoff/refcore.toml` in the same CI run): DRC clean in KLayout and Magic, LVS match of 85 devices and 5 ports, 24,847 um2 (151.5 um by 163.9 um, doc/refcore_layout.png), 1.35 pF of extracted wiring, and its own row, the drift of vcore alone over 0 to 70 C, at most 100 ppm/C. After each dip the brown-out bench also prints the peak of vref. Within 1.2 ms of a supply's return vref peaks at up to 1.063 times its trimmed level (fast, after the dip to 0.8 V), and at 1.070 over the whole run, dips included (brownout bench, run at 35c9e68). No row limits that peak. The startup bench prints the peak of a 1 us ramp from zero, peak_ratio_1us, which no row limits either: at most 1.030 (slow) in the same run.
 
 ## Blocks
 
