@@ -52,7 +52,7 @@ test: pytest signoff
 pytest: netlist
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist layout
+signoff: netlist layout osdi
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 # the drawn core: Magic writes the GDS that sign-off judges
@@ -73,10 +73,30 @@ pex: netlist layout
 	signoff run signoff/refcore.toml
 	signoff sim signoff/amitrimref.toml trim --corner tt --samples 0
 
-# parts of the flow that are not built yet (listed in signoff/pending)
+# the drawn core as the sign-off simulates it, for runs outside signoff
+.PHONY: extracted
+extracted: netlist layout
+	signoff extract signoff/amitrimref.toml refcore
+
+# the Verilog-A model, compiled to OSDI for ngspice
+.PHONY: osdi
+osdi: build/model/amitrimref.osdi
+
+build/model/amitrimref.osdi: model/amitrimref.va
+	@command -v openvaf >/dev/null || { echo "make osdi: openvaf is not installed" >&2; exit 1; }
+	@mkdir -p $(@D)
+	openvaf -o $@ $<
+
+# the model's parameters from block simulations at each corner, then trim yield and the datasheet on it
 .PHONY: model yield datasheet
-model yield datasheet:
-	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1
+model: extracted osdi
+	$(PYTHON) -m amitrim.model
+
+yield: osdi
+	$(PYTHON) -m amitrim.yields
+
+datasheet: extracted
+	$(PYTHON) -m amitrim.datasheet
 
 .PHONY: clean
 clean:

@@ -71,20 +71,50 @@ def header(process, temp, vdd, seed=None, passive=None):
     return "\n".join(lines) + "\n"
 
 
-def netlist():
-    """The three blocks, as signoff hands them to a bench. The leaf netlists come in through the blocks' own includes."""
-    files = ["cells/refcore/refcore.spice", "build/netlist/buffer.spice", "cells/ladder/ladder.spice"]
-    needed = files + ["build/netlist/startup.spice", "build/netlist/bmult.spice", "build/netlist/tlbias.spice",
-                      "build/netlist/tgate.spice", "build/netlist/inv.spice", "build/netlist/pulls.spice"]
+EXTRACTED = "build/extracted/refcore.spice"
+
+
+def netlist(extracted=False):
+    """The three blocks, as signoff hands them to a bench. The leaf netlists come in through the blocks' own includes.
+    With extracted, the core is the drawn one that 'make extracted' writes, as the sign-off simulates it."""
+    core = EXTRACTED if extracted else "cells/refcore/refcore.spice"
+    files = [core, "build/netlist/buffer.spice", "cells/ladder/ladder.spice"]
+    needed = files + ["build/netlist/tgate.spice", "build/netlist/inv.spice", "build/netlist/pulls.spice"]
+    if not extracted:
+        needed += ["build/netlist/startup.spice", "build/netlist/bmult.spice", "build/netlist/tlbias.spice"]
     missing = [name for name in needed if not (ROOT / name).is_file()]
+    if EXTRACTED in missing:
+        raise SpiceError(f"missing {EXTRACTED}; run 'make extracted' (after 'make layout') first")
     if missing:
         raise SpiceError(f"missing netlists ({', '.join(missing)}); run 'make netlist' first")
     return "".join(f".include {ROOT / name}\n" for name in files)
 
 
-def environment():
-    """ngspice's start-up file (one thread, the kit's compatibility mode) from any folder."""
-    return os.environ | {"SPICE_USERINIT_DIR": str(ROOT / "spice"), "OPENBLAS_NUM_THREADS": "1"}
+def bench_files():
+    """The run folder, header and netlist that signoff hands a command bench."""
+    try:
+        return tuple(os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    except KeyError as missing:
+        raise SpiceError(f"{missing.args[0]} is not set; signoff runs this bench") from None
+
+
+OSDI = ROOT / "build/model/amitrimref.osdi"
+
+
+def environment(osdi=False):
+    """ngspice's start-up file (one thread, the kit's compatibility mode) from any folder.
+    Under signoff its own start-up file is kept, since that one loads the compiled model."""
+    if "SIGNOFF_DIR" in os.environ and "SPICE_USERINIT_DIR" in os.environ:
+        return os.environ | {"OPENBLAS_NUM_THREADS": "1"}
+    folder = ROOT / "spice"
+    if osdi:
+        if not OSDI.is_file():
+            raise SpiceError(f"missing {OSDI.relative_to(ROOT)}; run 'make osdi' first (it needs openvaf)")
+        folder = ROOT / "build/model/spice"
+        folder.mkdir(parents=True, exist_ok=True)
+        lines = (ROOT / "spice/.spiceinit").read_text().rstrip("\n").split("\n") + [f"osdi '{OSDI}'"]
+        (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return os.environ | {"SPICE_USERINIT_DIR": str(folder), "OPENBLAS_NUM_THREADS": "1"}
 
 
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small|"
@@ -94,10 +124,10 @@ ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation
 class Session:
     """One ngspice process in pipe mode, so that a search keeps one circuit and one mismatch draw."""
 
-    def __init__(self, deck_path, log_path, cwd=None):
+    def __init__(self, deck_path, log_path, cwd=None, osdi=False):
         self.log = open(log_path, "w")
         self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", str(deck_path)], cwd=cwd or Path(deck_path).parent,
-                                        env=environment(), stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        env=environment(osdi), stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT, text=True, bufsize=1)
         self.count = 0
         self.command("echo loaded")

@@ -7,6 +7,7 @@ from .spice import ROOT, Session, SpiceError
 
 TOP = ROOT / "cells/amitrimref.spice"
 CODES = ROOT / "benches/codes.inc"
+REGULATION = 0.05
 
 
 def deck(header, netlist):
@@ -52,8 +53,9 @@ class Bench:
         return tuple(self.session.value(f"v({node})") for node in ("xdut.vcore", "xdut.fb", "vref"))
 
     def regulating(self):
+        # The window on fb - vcore holds a buffer offset of tens of mV; a false point misses by far more.
         vcore, feedback, vref = self.levels()
-        return 0.3 < vcore < 1.2 and 0.5 < vref < 1.6 and abs(feedback - vcore) < 0.01
+        return 0.3 < vcore < 1.2 and 0.5 < vref < 1.6 and abs(feedback - vcore) < REGULATION
 
     def measure(self, code):
         if code not in self.readings:

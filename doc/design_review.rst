@@ -49,8 +49,11 @@ Findings of the first review
        by a whole step, and 60 dB of loop gain alone leaves the output 1.3 mV low.
      - high
      - The model bench evaluates the model at the transistor trim's code and carries the loop gain.
-     - The model bench and its test case within 1 mV of a half step.
-     - not built yet (pending)
+     - The model bench at every corner (row model_agreement, with the model's own code printed
+       beside the transistor code). tests/test_model.py runs the trim on a die 0.04 mV from the
+       half step between codes 16 and 17 (tests/cases/model_half_step.csv) against a model 1 mV
+       low: the error at the transistor code is 1 mV, while the model's own search moves to code 17.
+     - met
    * - 5
      - MR1 needs W/L near 1/150, longer than the longest nfet_01v8 bin, and a narrow MR1 beside a
        wide M4 loses most of its overdrive to the bin's higher threshold.

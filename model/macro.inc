@@ -1,0 +1,6 @@
+* the model in place of the transistors
+.param code=16
+vsupply vdd 0 {vdd}
+nmacro vdd 0 vref t0 t1 t2 t3 t4 amitrimref_fit
+cload vref 0 20p
+.include benches/codes.inc

@@ -1,0 +1,116 @@
+import shutil
+
+import numpy as np
+import pytest
+
+from amitrim import datasheet
+from amitrim.datasheet import DatasheetError
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+
+
+def step_response(droop, overshoot):
+    """vref at 1 V, a 5 uA load from 100 us to 300 us, a dip of droop that recovers to 10 mV low under load, and an
+    overshoot that decays after the release."""
+    index = np.arange(5001)
+    time = 0.1e-6 * index
+    during = (index >= 1000) & (index < 3000)
+    after = index >= 3000
+    load = np.where(during, 5e-6, 0)
+    vref = np.ones_like(time)
+    vref[during] = 0.99 - (droop - 0.01) * np.exp(-(index[during] - 1000) / 50)
+    vref[after] = 1 + overshoot * np.exp(-(index[after] - 3000) / 50)
+    return time, vref, load
+
+
+def test_load_step_gives_droop_and_overshoot():
+    step = datasheet.load_step(*step_response(0.185, 0.148))
+    assert step.level == pytest.approx(1.0, abs=1e-12)
+    assert step.droop == pytest.approx(0.185, abs=1e-9)
+    assert step.overshoot == pytest.approx(0.148, abs=1e-9)
+    assert step.final == pytest.approx(1.0, abs=1e-9)
+
+
+def test_output_that_rises_under_load_gives_a_negative_droop():
+    time, vref, load = step_response(0.05, 0.02)
+    rising = 2 - vref
+    step = datasheet.load_step(time, rising, load)
+    assert step.droop == pytest.approx(-0.01, abs=1e-9)
+    assert step.overshoot == pytest.approx(0, abs=1e-9)
+
+
+def test_two_load_pulses_are_refused():
+    time, vref, load = step_response(0.1, 0.02)
+    load[(time >= 400e-6) & (time < 410e-6)] = 5e-6
+    with pytest.raises(DatasheetError, match="one load pulse"):
+        datasheet.load_step(time, vref, load)
+
+
+def test_window_outside_the_record_is_refused():
+    time, vref, load = step_response(0.1, 0.02)
+    with pytest.raises(DatasheetError, match="outside the record"):
+        datasheet.load_step(time, vref, load, window=150e-6)
+
+
+@pytest.mark.parametrize("values", [[0.99, 1.00, 1.01], [1.01, 1.00, 0.99]])
+def test_spread_of_known_values(values):
+    result = datasheet.spread(values)
+    assert result.mean == pytest.approx(1.0, abs=1e-12)
+    assert result.three_sigma_pct == pytest.approx(3.0, abs=1e-9)
+    assert (result.low, result.high) == (0.99, 1.01)
+
+
+def test_spread_needs_two_values():
+    with pytest.raises(DatasheetError, match="at least two"):
+        datasheet.spread([1.0])
+
+
+def test_wrdata_with_repeated_headers():
+    data = datasheet.read_wrdata(CASES / "datasheet_sweep.dat")
+    assert list(data["temp_c"]) == [0, 35, 70]
+    assert list(data["v(vref)"]) == [1.0006, 1.0004, 1.0015]
+
+
+def test_wrdata_row_of_the_wrong_width_is_named(tmp_path):
+    path = tmp_path / "short.dat"
+    path.write_text((CASES / "datasheet_sweep.dat").read_text() + " 1.8 70\n")
+    with pytest.raises(DatasheetError, match=r"short.dat:7: 2 numbers under 3 names"):
+        datasheet.read_wrdata(path)
+
+
+def test_run_rows_are_paired_with_their_values():
+    run = datasheet.read_run(CASES / "datasheet_run")
+    assert [name for _, name, _ in run.rows] == ["vout_trimmed", None, "phase_margin"]
+    assert run.extracted and run.verdict == "OPEN"
+    table = datasheet.electrical_table(run)
+    assert "| tt, slow, fast, 27 C, 1.8 V | 0.99738 | 1.0003 | 1.0022 | 0.99 to 1.01 | V | extracted core |" in table
+    assert "| tt, slow, fast, load 0 and 5 uA | 77.785 | 81.367 and 115.28 | 115.33 | at least 45 |" in table
+    assert datasheet.unmet(run) == ["Verilog-A model against the transistors, trimmed output at 27 C (not measured)"]
+
+
+def test_missing_values_file_names_the_command():
+    with pytest.raises(DatasheetError, match=r"values.csv is missing.*signoff run signoff/amitrimref.toml"):
+        datasheet.read_run(CASES / "datasheet_no_values")
+
+
+def test_garbled_table_row_is_named():
+    with pytest.raises(DatasheetError, match=r"table.md:5: 6 cells, expected 8"):
+        datasheet.read_run(CASES / "datasheet_garbled")
+
+
+def test_missing_run_folder_names_the_command(tmp_path):
+    with pytest.raises(DatasheetError, match="make test"):
+        datasheet.read_run(tmp_path / "absent")
+
+
+def test_values_that_do_not_match_the_table_are_refused(tmp_path):
+    shutil.copytree(CASES / "datasheet_run", tmp_path / "run")
+    values = tmp_path / "run/spec/values.csv"
+    values.write_text(values.read_text().replace("0.997375", "0.98"))
+    with pytest.raises(DatasheetError, match="spans 0.99738 to 1.0022, but the values of vout_trimmed"):
+        datasheet.read_run(tmp_path / "run")
+
+
+def test_missing_yield_record_names_make_yield(tmp_path):
+    with pytest.raises(DatasheetError, match="'make yield'"):
+        datasheet.yield_headline(tmp_path / "yield.md")

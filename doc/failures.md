@@ -47,3 +47,9 @@ Each failure met while designing, with its cause and the fix. Block figures come
 - **The centroid array's rows had different heights**, because rows holding M6 or M7 need one more track, so the pairs' centroids were off. Every row of a group has one channel height.
 - **A let vector made in one analysis was missing in the next**, since every analysis opens a plot of its own. Values carried across analyses go in variables or the const plot (a string variable rounds to six digits).
 - **ngspice's @ probe cannot name a device of an instance array**, since it ends the name at the first ], so array units are listed with show in the block decks.
+
+## Model
+
+- **The buffer's block fit stopped at the fast corner**: the closed loop through the ladder landed in a false state (vref 1.80 V, inp - fb 706 mV) at code 8. Every block operating point of the fit is now refused unless the core runs, fb lies inside the string or the loop regulates, and is then taken again by a transient from zero, as in the trim.
+- **A buffer with a 15 mV systematic offset was refused as out of regulation**, since the trim took fb within 10 mV of vcore as the sign of a true operating point. The window is now 50 mV, which still refuses every false state seen (they miss by hundreds of millivolts) and lets the model's offset row judge the offset.
+- **A deck with an undefined parameter stopped ngspice at its y/n question** in pipe mode, and the session waited on it. The model deck lacked `.param code`, which the code-pin sources read.
