@@ -92,7 +92,7 @@ build/model/amitrimref.osdi: model/amitrimref.va
 model: extracted osdi
 	$(PYTHON) -m amitrim.model
 
-yield: osdi
+yield: extracted osdi
 	$(PYTHON) -m amitrim.yields
 
 datasheet: extracted

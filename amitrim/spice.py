@@ -113,7 +113,13 @@ def environment(osdi=False):
         folder = ROOT / "build/model/spice"
         folder.mkdir(parents=True, exist_ok=True)
         lines = (ROOT / "spice/.spiceinit").read_text().rstrip("\n").split("\n") + [f"osdi '{OSDI}'"]
-        (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+        text = "\n".join(lines) + "\n"
+        # written whole and only when it changes, since other ngspice runs may be reading it
+        path = folder / ".spiceinit"
+        if not path.is_file() or path.read_text() != text:
+            partial = folder / f".spiceinit.{os.getpid()}"
+            partial.write_text(text)
+            partial.replace(path)
     return os.environ | {"SPICE_USERINIT_DIR": str(folder), "OPENBLAS_NUM_THREADS": "1"}
 
 

@@ -106,6 +106,27 @@ $ make trim-tester CSV=tests/cases/tester_first_pass.csv
 tests/cases/tester_first_pass.csv: readings needed at code 19, 20, 21; measure them and add them to the file
 ```
 
+## Model
+
+model/amitrimref.va is a Verilog-A model of the macro with the macro's own ports (vdd vss vref t0 to t4), so a deck can swap it for the transistors. OpenVAF compiles it for ngspice (`make osdi`, into build/model/amitrimref.osdi). It follows the design's equations rather than its devices:
+
+| Part | Equation | Parameters |
+|---|---|---|
+| core | vcore = vth0 + slope T + curvature (T - tnom)^2 + line (vdd - vnom) | vth0 (the threshold voltage extrapolated to 0 K), slope, curvature, line |
+| ladder | gain = vref / fb at the code on t4 to t0 (threshold vdd / 2) | gain0 to gain31 |
+| buffer | vref = gain (vcore + offset) / (1 + gain / loop_gain), through rout / (1 + loop_gain / gain) | offset, loop_gain, rout |
+| supply | idd = iq + iq_line (vdd - vnom) | iq, iq_line |
+
+The model is continuous-time only, since OpenVAF compiles cross, timer, transition, idtmod and absdelay but gets them wrong. It has no start-up, no dynamics and no load on vdd from vref.
+
+`make model` fits the parameters at tt, slow and fast, each at 27 C and 1.8 V, from three block simulations with the drawn core, extracted:
+
+- refcore alone on the buffer's bias diode, stepped over 0 to 70 C and over 1.5 V to 1.95 V,
+- the ladder at all 32 codes with its top held at 1 V,
+- the buffer closing its loop through the ladder at codes 8, 16 and 24, with and without 5 uA of load.
+
+The loop gain and the offset come from the error between inp and fb, which is vref / loop_gain - offset, at two codes. The cards go to model/corners/, where model/example.sp reads them. The model bench of the sign-off repeats the fit in its own run folder at each corner, runs the production trim on the transistors, reads the model at the code that the trim chose and prints the difference as `error_mv`, with the model's own trim code beside it. Near a half step the two searches can part by a code, 7.5 mV apart, which is a difference of codes and not an error of the model (tests/cases/model_half_step.csv holds such a die). The same bench prints the fitted parameters, and two of them are rows of the project's own: the buffer's offset without mismatch (within 3 mV, since an offset set by a current imbalance is PTAT and 3 mV moves by 0.7 mV over 0 to 70 C) and the largest step between codes (at most 1%).
+
 ## Using it
 
 On a fresh machine of this kind (the SKY130 kit in `$PDK_ROOT`, ngspice, xschem, Magic, Netgen, KLayout and signoff installed), two commands set everything up:
@@ -126,8 +147,13 @@ make test
 | `make layout` | draws the core with Magic into build/layout/refcore.gds |
 | `make pex` | draws the core, runs `signoff run signoff/refcore.toml` (DRC in KLayout and Magic, LVS, extraction and the core's own row), then trims the macro on the extracted core at tt |
 | `make crossings` | each block's shortest deck and the trimmed macro at the crossings of the ranges, written to doc/crossings.md |
+| `make extracted` | the drawn core's extracted netlist, as the sign-off simulates it, into build/extracted/refcore.spice |
+| `make osdi` | compiles model/amitrimref.va with OpenVAF into build/model/amitrimref.osdi |
+| `make model` | fits the model at tt, slow and fast from block simulations with the extracted core, writes model/corners/, and prints each corner's model against the transistor trim |
+| `make yield` | the production trim on 4000 model samples a corner, with sigmas from the blocks' own mismatch runs, against the 20 transistor samples of the sign-off; writes doc/yield.md and doc/yield.csv |
+| `make datasheet` | doc/datasheet.md and its plots, from the last whole sign-off run (build/signoff/amitrimref), the recorded yield and curve runs of its own |
 
-Corners for `make sim` and `make trim` are tt, ss, ff, sf and fs; ss takes the kit's high resistor and capacitor corner and ff the low one. `make model`, `make yield` and `make datasheet` are not built yet and stop with an error.
+Corners for `make sim` and `make trim` are tt, ss, ff, sf and fs; ss takes the kit's high resistor and capacitor corner and ff the low one. `make model` and `make datasheet` need the drawn core, which `make extracted` builds first, and `make yield` takes about 22 minutes on three cores.
 
 ## Sign-off
 
