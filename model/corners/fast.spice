@@ -1,4 +1,4 @@
-* amitrimref model at fast (ff, low passives), fitted by 'make model' (amitrim/model.py) from block simulations with the extracted core, commit 85a5e45 with uncommitted changes; generated file
+* amitrimref model at fast (ff, low passives), fitted by 'make model' (amitrim/model.py) from block simulations with the extracted core, commit 7176431; generated file
 .model amitrimref_fit amitrimref
 + vth0=0.732586872
 + slope=1.43540553e-06

@@ -1,4 +1,4 @@
-* amitrimref model at slow (ss, high passives), fitted by 'make model' (amitrim/model.py) from block simulations with the extracted core, commit 85a5e45 with uncommitted changes; generated file
+* amitrimref model at slow (ss, high passives), fitted by 'make model' (amitrim/model.py) from block simulations with the extracted core, commit 7176431; generated file
 .model amitrimref_fit amitrimref
 + vth0=0.761618926
 + slope=1.34279492e-06

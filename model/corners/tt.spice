@@ -1,4 +1,4 @@
-* amitrimref model at tt (tt, typ passives), fitted by 'make model' (amitrim/model.py) from block simulations with the extracted core, commit 85a5e45 with uncommitted changes; generated file
+* amitrimref model at tt (tt, typ passives), fitted by 'make model' (amitrim/model.py) from block simulations with the extracted core, commit 7176431; generated file
 .model amitrimref_fit amitrimref
 + vth0=0.74713771
 + slope=1.48065479e-06
