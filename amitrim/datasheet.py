@@ -39,6 +39,9 @@ FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 TABLE_HEAD = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_HEAD = ["row", "where", "value", "unit", "netlist"]
 SOURCES = {"schematic": "schematic"}
+# rows of the model bench, which compares the model with the transistors or reads one block's simulation
+MODEL_ROWS = {"model_agreement": "model against the extracted core", "model_offset": "buffer block simulation",
+              "trim_step": "ladder block simulation"}
 
 
 class DatasheetError(RuntimeError):
@@ -640,8 +643,9 @@ def electrical_table(run):
             lines.append(f"| {row['Row']} | | | {row['Status']} | | {limit(row)} | {row['Unit']} | |")
             continue
         numbers = [value["value"] for value in found]
+        origin = MODEL_ROWS.get(name) or source(run, found)
         lines.append(f"| {row['Row']} | {conditions(found)} | {number(min(numbers))} | {typical(found)} | "
-                     f"{number(max(numbers))} | {limit(row)} | {row['Unit']} | {source(run, found)} |")
+                     f"{number(max(numbers))} | {limit(row)} | {row['Unit']} | {origin} |")
     return "\n".join(lines)
 
 

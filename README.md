@@ -33,7 +33,7 @@ Drive the code pins from logic on vdd with edges under 1 us. A code that changes
 
 ## Results
 
-Every figure below comes from one whole sign-off run (`signoff run signoff/amitrimref.toml` inside `.ci/run`, on a clean clone of commit 2a6957b, 2026-12-24; an earlier run at 35c9e68 gave the same figures). In every bench the core is the drawn refcore, extracted with its wiring capacitance, and the buffer and the ladder are their schematics with estimated wire loads, so "extracted core" in the table means that mix. Each row is the worst value over the corners and mismatch samples that the row names, after the production trim. Corners are tt (1.8 V, 27 C), slow (ss with high resistor and capacitor corners, 1.5 V, 0 C) and fast (ff with low ones, 1.95 V, 70 C). Mismatch rows take 20 fixed-seed samples at each corner they name.
+Every figure below comes from one whole sign-off run (`signoff run signoff/amitrimref.toml` on a clean clone of commit 7176431, 2026-12-24), which ended SIGNOFF PASS. In every bench the core is the drawn refcore, extracted with its wiring capacitance, and the buffer and the ladder are their schematics with estimated wire loads, so "extracted core" in the table means that mix. Each row is the worst value over the corners and mismatch samples that the row names, after the production trim. Corners are tt (1.8 V, 27 C), slow (ss with high resistor and capacitor corners, 1.5 V, 0 C) and fast (ff with low ones, 1.95 V, 70 C). Mismatch rows take 20 fixed-seed samples at each corner they name. doc/datasheet.md gives the same run as a datasheet, with its curves.
 
 | Figure | Limit | Worst | Where | From |
 |---|---|---|---|---|
@@ -50,7 +50,7 @@ Every figure below comes from one whole sign-off run (`signoff run signoff/amitr
 | Phase margin, 20 pF, 0 and 5 uA | at least 45 deg | 77.8 deg | fast, no load | extracted core |
 | Settling after a 0 to 5 uA step, slow, 0 C | at most 100 us | 29.6 us | slow | extracted core |
 | Settling after a 100 us supply ramp | at most 1000 us | 423 us | fast | extracted core |
-| Model against transistors | at most 2 mV | not measured | | the model is not built yet |
+| Model against transistors, trimmed output at 27 C and 1.8 V | at most 2 mV | 0.0158 mV | fast | model and extracted core |
 
 The untrimmed spread and the trimmed samples per corner, over the 20 samples of each:
 
@@ -75,8 +75,10 @@ The project adds rows of its own. The settled levels catch an output that settle
 | Supply current at codes 15 and 16, tt | at most 1.0 uA | 0.634 uA | code 15 | extracted core |
 | Headroom at 1.5 V beyond 0.1 V (class-AB pMOS, nMOS, tail, core), worst of 0, 27 and 70 C | at least 0 mV | 338, 317, 221, 37 mV | slow | extracted core |
 | vds/vdsat of the MOS resistors' top units, 0 C and 70 C | at most 0.1 | 0.024 | slow | extracted core |
+| Buffer offset without mismatch, from the model bench's fit | -3 mV to 3 mV | 0.677 mV | fast | extracted core, block simulation |
+| Largest output step between neighbouring codes | at most 1% | 0.797% | fast | ladder block simulation |
 
-The drawn core passes its own configuration (`signoff run signoff/refcore.toml` in the same CI run): DRC clean in KLayout and Magic, LVS match of 85 devices and 5 ports, 24,847 um2 (151.5 um by 163.9 um, doc/refcore_layout.png), 1.35 pF of extracted wiring, and its own row, the drift of vcore alone over 0 to 70 C, at most 100 ppm/C. After each dip the brown-out bench also prints the peak of vref. Within 1.2 ms of a supply's return vref peaks at up to 1.063 times its trimmed level (fast, after the dip to 0.8 V), and at 1.070 over the whole run, dips included (brownout bench, run at 35c9e68). No row limits that peak. The startup bench prints the peak of a 1 us ramp from zero, peak_ratio_1us, which no row limits either: at most 1.030 (slow) in the same run.
+The drawn core passes its own configuration (`signoff run signoff/refcore.toml` on the same clone, SIGNOFF PASS): DRC clean in KLayout and Magic, LVS match of 85 devices and 5 ports, 24,847 um2 (151.5 um by 163.9 um, doc/refcore_layout.png), 1.35 pF of extracted wiring, and its own row, the drift of vcore alone over 0 to 70 C, at most 100 ppm/C. After each dip the brown-out bench also prints the peak of vref. Within 1.2 ms of a supply's return vref peaks at up to 1.063 times its trimmed level (fast, after the dip to 0.8 V), and at 1.070 over the whole run, dips included (brownout bench, run at 35c9e68). No row limits that peak. The startup bench prints the peak of a 1 us ramp from zero, peak_ratio_1us, which no row limits either: at most 1.030 (slow) in the same run.
 
 ## Blocks
 
@@ -127,6 +129,10 @@ The model is continuous-time only, since OpenVAF compiles cross, timer, transiti
 
 The loop gain and the offset come from the error between inp and fb, which is vref / loop_gain - offset, at two codes. The cards go to model/corners/, where model/example.sp reads them. The model bench of the sign-off repeats the fit in its own run folder at each corner, runs the production trim on the transistors, reads the model at the code that the trim chose and prints the difference as `error_mv`, with the model's own trim code beside it. Near a half step the two searches can part by a code, 7.5 mV apart, which is a difference of codes and not an error of the model (tests/cases/model_half_step.csv holds such a die). The same bench prints the fitted parameters, and two of them are rows of the project's own: the buffer's offset without mismatch (within 3 mV, since an offset set by a current imbalance is PTAT and 3 mV moves by 0.7 mV over 0 to 70 C) and the largest step between codes (at most 1%).
 
+## Trim yield
+
+`make yield` runs the production trim on 4000 samples of the model at each corner. The samples are drawn from the spread of each block's fitted parameters over the blocks' own mismatch runs (seeds 1 to 20, the seeds of the sign-off's mismatch rows), so the figures come from the model and not from the transistors. In the recorded run (doc/yield.md, at fd7ed29 with the yield script not yet committed) every sample trims into 0.990 V to 1.010 V at every corner, the chosen code spans 9 to 25 over the three corners with a sigma of about 1.5 codes, and the worst trimmed drift is 45.8 ppm/C (fast), against the stretch row's 100 ppm/C. The model's untrimmed spread (sigma 1.05% to 1.06%) is about a quarter wider than that of the 20 transistor samples at each corner (0.84% to 0.86%), and it lies inside the 95% interval of a sigma taken from those 20 samples.
+
 ## Using it
 
 On a fresh machine of this kind (the SKY130 kit in `$PDK_ROOT`, ngspice, xschem, Magic, Netgen, KLayout and signoff installed), two commands set everything up:
@@ -159,22 +165,23 @@ Corners for `make sim` and `make trim` are tt, ss, ff, sf and fs; ss takes the k
 
 The project needs `signoff`, the sign-off tool installed on this machine (`signoff help`). `make test` runs `signoff run signoff/amitrimref.toml`, which simulates every bench at the specification's corners and mismatch samples and holds each figure to the locked limits in signoff/amitrimref.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on the items in signoff/pending, which CI prints, and nothing is released while a binding row stands there.
 
-The whole `.ci/run` quoted under Results took 9 minutes 40 seconds of wall time on eight cores, 9 minutes of it in the models configuration (538 s for its rows) and about 15 s in the core's own configuration. The runs of the rows took about 67 CPU minutes in all, so on two cores the whole run would take about 35 minutes, above the 30 minutes that CI aims at. The times below are the wall time of each run, read from the run folders while all eight cores were busy, so they are upper bounds:
+The sign-off run quoted under Results took 20 minutes 36 seconds of wall time on eight cores for the models configuration (1133 s for its rows, 102 s for the planted faults), while a `make model` ran beside it for its first four minutes, and about 15 s for the core's own configuration. ngspice and the benches used 142 CPU minutes (user time of the whole run, by /usr/bin/time), so on two cores the run would take over an hour, well above the 30 minutes that CI aims at. The times below are the wall time of each run, read from the run folders while all eight cores were busy, so they are upper bounds. They are about twice those of the previous whole run on this machine (trim 22 minutes, drift 32 minutes), although the benches are the same apart from the new model bench and the fault that reruns it. We have not found the cause:
 
 | Bench | Runs | Minutes, all runs | Longest run |
 |---|---|---|---|
-| drift | 23 | 31.8 | 150 s |
-| trim | 63 | 22.2 | 49 s |
-| brownout | 3 | 3.3 | 71 s |
-| line | 3 | 2.5 | 57 s |
-| loop | 6 | 2.1 | 34 s |
-| startup_slow | 3 | 1.7 | 41 s |
-| startup | 3 | 1.3 | 32 s |
-| openpins | 4 | 1.2 | 19 s |
-| loadstep | 1 | 0.7 | 41 s |
-| idd | 1 | 0.4 | 26 s |
+| trim | 63 | 54.6 | 105 s |
+| drift | 23 | 52.9 | 261 s |
+| brownout | 3 | 7.6 | 158 s |
+| startup | 3 | 5.3 | 127 s |
+| startup_slow | 3 | 4.6 | 106 s |
+| loop | 6 | 4.3 | 85 s |
+| model | 3 | 4.2 | 119 s |
+| line | 3 | 3.6 | 101 s |
+| openpins | 4 | 2.9 | 55 s |
+| loadstep | 1 | 1.6 | 93 s |
+| idd | 1 | 0.7 | 44 s |
 
-In the same run the planted circuit fault (an extra digit in the buffer's output nMOS array, Mout_n[49:0] for Mout_n[4:0], in tests/faults) raised the supply current to 1.59 uA against the limit of 1.0 uA, so the supply-current row caught it, and the planted layout fault (M7's source drawn to s1 instead of s2) was caught by LVS.
+In the same run both planted circuit faults in tests/faults were caught. An extra digit in the buffer's output nMOS array (Mout_n[49:0] for Mout_n[4:0]) raised the supply current to 1.59 uA against the limit of 1.0 uA. The buffer's supply-rise mirror drawn at half the width of its diode (Mrise_out W=4 for W=8) gave the buffer a systematic offset of 14.8 mV to 15.3 mV in the model bench's fit, against the model_offset row's 3 mV. The trim absorbs that offset, so no row on the transistor output would have seen it. The planted layout fault (M7's source drawn to s1 instead of s2) was caught by LVS in the core's own configuration.
 
 ## Layout of the project
 
