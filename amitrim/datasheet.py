@@ -13,12 +13,16 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-import matplotlib
 import numpy as np
 
 from . import spice
 from .run import compose
 from .spice import ROOT, SpiceError
+
+try:
+    import matplotlib
+except ImportError:
+    sys.exit("make datasheet: matplotlib is not installed; run 'python3 -m pip install -r requirements.txt'")
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402

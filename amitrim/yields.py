@@ -507,6 +507,8 @@ def main(argv=None):
     if args.jobs < 1 or args.samples < 2 or args.seeds < 3:
         parser.error("need -j of at least 1, at least 2 samples and at least 3 seeds")
     started = time.monotonic()
+    # the run is named as it starts, since the tree may change while it runs
+    commit, state = run_name()
 
     try:
         environment = spice.environment(osdi=True)
@@ -550,7 +552,6 @@ def main(argv=None):
         failure(done, pending)
         rows = [future.result() for future in models]
 
-    commit, state = run_name()
     write_table(rows)
     write_document(rows, (commit, state, args.seeds, args.samples, time.monotonic() - started))
     for row in rows:
