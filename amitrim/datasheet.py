@@ -250,12 +250,10 @@ class Run:
 
 def checkout(folder):
     """Commit of the checkout that holds a folder, and whether its tracked files differ from it."""
-    head = subprocess.run(["git", "-C", str(folder), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    if head.returncode != 0:
-        raise DatasheetError(f"git can't name the commit of {folder}: {head.stderr.strip()}")
-    dirty = subprocess.run(["git", "-C", str(folder), "status", "--porcelain", "--untracked-files=no"],
-                           capture_output=True, text=True).stdout.strip()
-    return head.stdout.strip(), bool(dirty)
+    commit, dirty = spice.checkout(folder, untracked=False)
+    if commit is None:
+        raise DatasheetError(f"git can't name the commit of {folder}")
+    return commit, dirty
 
 
 def describe_run(folder, report):

@@ -1,7 +1,6 @@
 """The Verilog-A model's parameters from block simulations, and the model against the transistor trim."""
 
 import argparse
-import subprocess
 import sys
 import time
 from dataclasses import dataclass, field
@@ -61,11 +60,10 @@ class Fit:
         """What the model bench prints of the fit, in the units of its names."""
         temps = np.linspace(0, 70, 71)
         core = self.vcore(temps)
-        slope_27 = self.slope
         return {
             "vth0_v": self.vth0,
             "core_v": self.vcore(27.0),
-            "core_slope_uv_per_k": 1e6 * slope_27,
+            "core_slope_uv_per_k": 1e6 * self.slope,
             "core_curvature_nv_per_k2": 1e9 * self.curvature,
             "core_drift_ppm": 1e6 * (core.max() - core.min()) / (core.mean() * 70),
             "core_line_mv_per_v": 1e3 * self.line,
@@ -90,17 +88,8 @@ def code_pins(session, code, vdd):
         session.command(f"alter vcode{pin} dc={vdd if code >> pin & 1 else 0}")
 
 
-def checked_op(session, settled):
-    """An operating point that settled() accepts. The core's zero-current state and the false points of the kit's
-    behavioural poly resistors are refused, and the point is taken again by a transient from zero."""
-    session.command("op")
-    if not settled():
-        session.command("optran 0 0 0 1u 2m 0\nop")
-    return settled()
-
-
 def core_op(session):
-    if not checked_op(session, lambda: session.value("v(vcore)") > 0.3):
+    if not session.settled_op(lambda: session.value("v(vcore)") > 0.3):
         raise SpiceError(f"the core does not run: vcore {session.value('v(vcore)'):.4f} V")
     return session.value("v(vcore)")
 
@@ -160,7 +149,7 @@ def fit_ladder(folder, header, netlist, vdd=VNOM):
         session.command("option temp=27")
         for code in trim.CODES:
             code_pins(session, code, vdd)
-            checked_op(session, lambda: 0 < session.value("v(fb)") < session.value("v(top)"))
+            session.settled_op(lambda: 0 < session.value("v(fb)") < session.value("v(top)"))
             top, feedback = session.value("v(top)"), session.value("v(fb)")
             if not 0 < feedback < top:
                 raise SpiceError(f"ladder at code {code}: fb {feedback:.6f} V against top {top:.6f} V")
@@ -180,14 +169,14 @@ def fit_buffer(folder, header, netlist, vinp, ibias, vdd=VNOM):
         points = {}
         for code in (8, 24, 16):
             code_pins(session, code, vdd)
-            checked_op(session, lambda: abs(session.value("v(inp) - v(fb)")) < trimsim.REGULATION)
+            session.settled_op(lambda: abs(session.value("v(inp) - v(fb)")) < trimsim.REGULATION)
             vref, error = session.value("v(vref)"), session.value("v(inp) - v(fb)")
             if not 0.5 < vref < 1.6 or abs(error) > trimsim.REGULATION:
                 raise SpiceError(f"buffer at code {code}: vref {vref:.4f} V, inp - fb {1e3 * error:.3f} mV, out of regulation")
             points[code] = (vref, error)
         idd = -session.value("i(vsupply)")
         session.command(f"alter iload dc={ILOAD}")
-        if not checked_op(session, lambda: abs(session.value("v(inp) - v(fb)")) < trimsim.REGULATION):
+        if not session.settled_op(lambda: abs(session.value("v(inp) - v(fb)")) < trimsim.REGULATION):
             raise SpiceError(f"buffer with {ILOAD * 1e6:g} uA of load is out of regulation")
         loaded = session.value("v(vref)")
     loop_gain, offset = buffer_terms(points[8], points[24])
@@ -245,8 +234,8 @@ def compare(folder, header, netlist, log=print):
     started = time.monotonic()
     result = fit(folder, header, netlist)
     fitted = time.monotonic()
-    transistor_lines = []
-    transistors = trimsim.run(folder / "trim", header, netlist, log=transistor_lines.append)
+    # the transistor trim's own lines would repeat names that this bench prints
+    transistors = trimsim.run(folder / "trim", header, netlist, log=lambda line: None)
     model = ModelBench(folder, header, result.card())
     try:
         error, at_code, own = agreement(transistors, model.measure)
@@ -267,25 +256,18 @@ def compare(folder, header, netlist, log=print):
 
 def make_model(corners, log=print):
     """make model: the fit at each corner, written as model cards, and each card against the transistor trim."""
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                                check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--", "cells", "model", "layout", "benches", "amitrim"],
-                               cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        commit, dirty = "unknown", ""
-    source = f"commit {commit}" + (" with uncommitted changes" if dirty else "")
-    netlist_text = spice.netlist(extracted=True)
+    commit, dirty = spice.checkout(paths=("cells", "model", "layout", "benches", "amitrim"))
+    source = f"commit {commit or 'unknown'}" + (" with uncommitted changes" if dirty else "")
+
+    # a missing extracted core stops the command before any corner runs
+    spice.netlist(extracted=True)
     CARDS.mkdir(parents=True, exist_ok=True)
     for name in corners:
         process, passive = CORNERS[name]
         folder = ROOT / "build/model" / name
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "header.spice").write_text(spice.header(process, 27, VNOM, passive=passive))
-        (folder / "cells.spice").write_text(netlist_text)
+        header, cells = spice.corner_files(folder, process, passive, 27, VNOM)
         log(f"{name}: {process}, {passive} resistors and capacitors, 27 C, {VNOM} V, extracted core")
-        result, transistors, at_code, own = compare(folder, folder / "header.spice", folder / "cells.spice",
-                                                    log=lambda line: log(f"  {line}"))
+        result, transistors, at_code, own = compare(folder, header, cells, log=lambda line: log(f"  {line}"))
         title = (f"amitrimref model at {name} ({process}, {passive} passives), fitted by 'make model' "
                  f"(amitrim/model.py) from block simulations with the extracted core, {source}; generated file")
         (CARDS / f"{name}.spice").write_text(result.card(title=title))

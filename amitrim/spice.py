@@ -90,6 +90,29 @@ def netlist(extracted=False):
     return "".join(f".include {ROOT / name}\n" for name in files)
 
 
+def checkout(folder=ROOT, paths=(), untracked=True):
+    """(short commit, whether the tracked files, or these paths, differ from it) of the checkout that holds a
+    folder. The commit is None where git can't name it."""
+    try:
+        head = subprocess.run(["git", "-C", str(folder), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    except OSError:
+        return None, False
+    if head.returncode != 0:
+        return None, False
+    status = ["git", "-C", str(folder), "status", "--porcelain"] + ([] if untracked else ["--untracked-files=no"])
+    dirty = subprocess.run(status + (["--", *paths] if paths else []), capture_output=True, text=True).stdout.strip()
+    return head.stdout.strip(), bool(dirty)
+
+
+def corner_files(folder, process, passive, temp, vdd, seed=None):
+    """A run folder with the corner's header and the blocks with the extracted core, as signoff hands them over."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header(process, temp, vdd, seed=seed, passive=passive))
+    (folder / "cells.spice").write_text(netlist(extracted=True))
+    return folder / "header.spice", folder / "cells.spice"
+
+
 def bench_files():
     """The run folder, header and netlist that signoff hands a command bench."""
     try:
@@ -156,6 +179,15 @@ class Session:
         if ERROR.search(output):
             raise SpiceError(f"ngspice failed during '{text.splitlines()[0]}': {ERROR.search(output)[0].strip()}")
         return output
+
+    def settled_op(self, settled):
+        """An op that settled() accepts. The kit's behavioural poly resistors admit false operating points, and a
+        self-biased core its zero-current state, which plain Newton from zero sometimes finds. Such a point is
+        taken again by a transient from zero, as the circuit powers up. Returns settled() of the last point."""
+        self.command("op")
+        if not settled():
+            self.command("optran 0 0 0 1u 2m 0\nop")
+        return settled()
 
     def value(self, expression):
         """The value of one expression, printed by ngspice."""

@@ -39,12 +39,8 @@ class Bench:
 
     def operating_point(self, setup):
         """Run setup (ngspice commands), then an op that is refused unless the macro regulates."""
-        self.session.command(f"{setup}\nop")
-        if not self.regulating():
-            # The kit's behavioural poly resistors admit false operating points, which plain Newton from
-            # zero sometimes finds. Take the op again by a transient from zero, as the macro powers up.
-            self.session.command("optran 0 0 0 1u 2m 0\nop")
-        if not self.regulating():
+        self.session.command(setup)
+        if not self.session.settled_op(self.regulating):
             vcore, feedback, vref = self.levels()
             raise SpiceError(f"after '{setup.splitlines()[0]}': vcore {vcore:.4f} V, fb {feedback:.4f} V and "
                              f"vref {vref:.4f} V, so the core is off or the loop is out of regulation")

@@ -287,11 +287,8 @@ def drift_models(folder, cards, results, vdd, environment):
 # block fits and transistor trims, one run folder each
 
 def run_folder(corner, name, seed):
-    process, passive = model.CORNERS[corner]
     folder = WORK / corner / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(spice.header(process, TRIM_TEMP, TRIM_VDD, seed=seed, passive=passive))
-    (folder / "cells.spice").write_text(spice.netlist(extracted=True))
+    spice.corner_files(folder, *model.CORNERS[corner], TRIM_TEMP, TRIM_VDD, seed=seed)
     return folder
 
 
@@ -375,14 +372,8 @@ def agreement(row):
 # records
 
 def run_name():
-    def git(*args):
-        done = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
-        return done.stdout.strip() if done.returncode == 0 else None
-
-    commit = git("rev-parse", "--short", "HEAD") or "unknown"
-    dirty = git("status", "--porcelain", "--", ".", ":!doc")
-    state = "clean" if dirty == "" else "with uncommitted changes"
-    return commit, state
+    commit, dirty = spice.checkout(paths=(".", ":!doc"))
+    return commit or "unknown", "with uncommitted changes" if dirty else "clean"
 
 
 def write_table(rows, path=TABLE):
