@@ -168,15 +168,6 @@ def _plot(chunk, path):
     return {name.lower(): values[:, index + 1] for index, name in enumerate(names)}
 
 
-def printed(lines, names):
-    """Figures that a log prints as 'name = number'."""
-    found = dict(re.findall(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", "\n".join(lines), re.M))
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise YieldError(f"the log prints no {', '.join(missing)}")
-    return {name: float(found[name]) for name in names}
-
-
 # the model in ngspice
 
 def node(sample, code):
@@ -305,11 +296,15 @@ def block_fit(corner, seed):
 
 def transistor_trim(corner, seed):
     folder = run_folder(corner, f"trim-seed{seed}", seed)
-    lines = []
     try:
-        result = trimsim.run(folder, folder / "header.spice", folder / "cells.spice", log=lines.append)
-        untrimmed = printed(lines, ["vout_untrimmed"])["vout_untrimmed"]
-    except (SpiceError, trim.TrimError, YieldError) as error:
+        bench = trimsim.Bench(folder, folder / "header.spice", folder / "cells.spice")
+        try:
+            result = trimsim.trim_on(bench, log=lambda line: None)
+            # trim_on reads the mid-scale code for the spans
+            untrimmed = bench.readings[16]
+        finally:
+            bench.close()
+    except (SpiceError, trim.TrimError) as error:
         raise SpiceError(f"{corner}, transistor trim at seed {seed}: {error} (in {folder})") from None
     return result, untrimmed
 

@@ -173,9 +173,3 @@ def test_bad_raw_file_fails(name):
     with pytest.raises(yields.YieldError):
         yields.read_raw(CASES / name)
 
-
-def test_log_without_its_figure_fails():
-    lines = ["code = 17", "vout = 1.001234"]
-    assert yields.printed(lines, ["vout"]) == {"vout": 1.001234}
-    with pytest.raises(yields.YieldError, match="vout_untrimmed"):
-        yields.printed(lines, ["vout_untrimmed"])
