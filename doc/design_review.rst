@@ -184,7 +184,12 @@ beside it. Figures are from the sign-off run quoted in the README unless a deck 
      - Open code pins read code 31 (1.119 V), and t4 at 0.72 V drew 1.135 uA. A rail-gated long
        pull draws 0.5 to 3.5 uA.
      - medium
-     - Pulls of about 2 nA, mirrors of the buffer's bias diode, t4 up and t0 to t3 down.
+     - Pulls of about 2 nA, mirrors of the buffer's bias diode, t4 up and t0 to t3 down. The
+       amitrimref architecture (Ladder and trim) asks for about 1 nA. Against the failing case, a
+       pin leaking through 1 GOhm to 0.9 V, 1 nA is only just enough: by Ohm's law (not simulated)
+       a 1 nA pull-down meets the leak below 0.1 V, and one 30% weak leaves the pin 0.2 V above vss.
+       At 2 nA the open pins sat within 26 mV of their rails at every corner (openpins bench, run
+       at 5eae15f), for 2 to 4 nA of supply current.
      - openpins bench (rows openpins_code at every corner, openpins_current at tt); idd bench at
        codes 15 and 16 (rows supply_current_code15 and supply_current_code16).
      - fixed
@@ -222,6 +227,17 @@ beside it. Figures are from the sign-off run quoted in the README unless a deck 
      - The kick capacitor grew to 0.4 pF and the injector to W 1 um, so the return from a deep dip
        restarts the core whatever state it was left in.
      - brownout bench on the extracted core at every corner.
+     - fixed
+   * - 18
+     - The three sheets of the core were typed out by a script (a schematic writer), so the design
+       was edited in Python rather than in its sheets, and a regeneration test only compared the
+       script with its own output.
+     - low (style)
+     - startup, bmult and tlbias are xschem schematics edited as sources, with instance arrays for
+       the unit arrays and the reason for each size as text beside its devices. The script and its
+       regeneration test are gone. Only the ladder string, which is regular, is still typed out.
+     - `make netlist` netlists every sheet with xschem, and tests/test_core_bins.py reads the
+       netlisted core. Every bench and the core's LVS run on those netlists.
      - fixed
 
 Changes since the plan

@@ -78,7 +78,7 @@ The project adds rows of its own. The settled levels catch an output that settle
 | Buffer offset without mismatch, from the model bench's fit | -3 mV to 3 mV | 0.677 mV | fast | extracted core, block simulation |
 | Largest output step between neighbouring codes | at most 1% | 0.797% | fast | ladder block simulation |
 
-The drawn core passes its own configuration (`signoff run signoff/refcore.toml` on the same clone, SIGNOFF PASS): DRC clean in KLayout and Magic, LVS match of 85 devices and 5 ports, 24,847 um2 (151.5 um by 163.9 um, doc/refcore_layout.png), 1.35 pF of extracted wiring, and its own row, the drift of vcore alone over 0 to 70 C, at most 100 ppm/C. After each dip the brown-out bench also prints the peak of vref. Within 1.2 ms of a supply's return vref peaks at up to 1.063 times its trimmed level (fast, after the dip to 0.8 V), and at 1.070 over the whole run, dips included (brownout bench, run at 35c9e68). No row limits that peak. The startup bench prints the peak of a 1 us ramp from zero, peak_ratio_1us, which no row limits either: at most 1.030 (slow) in the same run.
+The drawn core passes its own configuration (`signoff run signoff/refcore.toml` on the same clone, SIGNOFF PASS): DRC clean in KLayout and Magic, LVS match of 85 devices and 5 ports, 24,847 um2 (151.5 um by 163.9 um, doc/refcore_layout.png), 1.35 pF of extracted wiring, and its own row, the drift of vcore alone over 0 to 70 C, at most 100 ppm/C (14.9 to 15.7 ppm/C, worst at slow). After each dip the brown-out bench also prints the peak of vref. Within 1.2 ms of a supply's return vref peaks at up to 1.063 times its trimmed level (fast, after the dip to 0.8 V), and at 1.070 over the whole run, dips included (brownout bench, run at 35c9e68). No row limits that peak. The startup bench prints the peak of a 1 us ramp from zero, peak_ratio_1us, which no row limits either: at most 1.030 (slow) in the same run.
 
 ## Blocks
 
@@ -97,7 +97,7 @@ The zero-current state of the core is stable too, so the start-up injects curren
 
 ### Code pins
 
-Each code pin has a pull of about 2 nA, t4 up and t0 to t3 down, so an open pin reads as code 16. The pulls are mirrors of the buffer's bias diode on ibias, zero until the core runs, and cost 2 nA at codes 16 to 31 and 4 nA at codes 0 to 15.
+Each code pin has a pull of about 2 nA, t4 up and t0 to t3 down, so an open pin reads as code 16. The pulls are mirrors of the buffer's bias diode on ibias, zero until the core runs, and cost 2 nA at codes 16 to 31 and 4 nA at codes 0 to 15. The amitrimref architecture (Ladder and trim) asks for about 1 nA, which would only just hold a pin that leaks through 1 GOhm to mid-rail. At 2 nA the open pins of the openpins bench, each leaking through 1 GOhm to 0.9 V, sat within 26 mV of their rails at every corner (run at 5eae15f).
 
 ## Trim
 
