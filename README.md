@@ -131,7 +131,7 @@ The loop gain and the offset come from the error between inp and fb, which is vr
 
 ## Trim yield
 
-`make yield` runs the production trim on 4000 samples of the model at each corner. The samples are drawn from the spread of each block's fitted parameters over the blocks' own mismatch runs (seeds 1 to 20, the seeds of the sign-off's mismatch rows), so the figures come from the model and not from the transistors. In the recorded run (doc/yield.md, at 6b965ac, a clean checkout, with the same figures as an earlier run at fd7ed29) every sample trims into 0.990 V to 1.010 V at every corner, the chosen code spans 9 to 25 over the three corners with a sigma of about 1.5 codes, and the worst trimmed drift is 45.8 ppm/C (fast), against the stretch row's 100 ppm/C. The model's untrimmed spread (sigma 1.05% to 1.06%) is about a quarter wider than that of the 20 transistor samples at each corner (0.84% to 0.86%), and it lies inside the 95% interval of a sigma taken from those 20 samples.
+`make yield` runs the production trim on 4000 samples of the model at each corner. The samples are drawn from the spread of each block's fitted parameters over the blocks' own mismatch runs (seeds 1 to 20, the seeds of the sign-off's mismatch rows), so the figures come from the model and not from the transistors. In the recorded run (doc/yield.md, at 9c5781a, a clean checkout; runs at 6b965ac and fd7ed29 gave the same figures, apart from the transistor sigmas in their sixth digit, which were then read from a log printed to 1 uV) every sample trims into 0.990 V to 1.010 V at every corner, the chosen code spans 9 to 25 over the three corners with a sigma of about 1.5 codes, and the worst trimmed drift is 45.8 ppm/C (fast), against the stretch row's 100 ppm/C. The model's untrimmed spread (sigma 1.05% to 1.06%) is about a quarter wider than that of the 20 transistor samples at each corner (0.84% to 0.86%), and it lies inside the 95% interval of a sigma taken from those 20 samples.
 
 ## Using it
 
@@ -159,7 +159,7 @@ make test
 | `make yield` | the production trim on 4000 model samples a corner, with sigmas from the blocks' own mismatch runs, against the 20 transistor samples of the sign-off; writes doc/yield.md and doc/yield.csv |
 | `make datasheet` | doc/datasheet.md and its plots, from the last whole sign-off run (build/signoff/amitrimref), the recorded yield and curve runs of its own |
 
-Corners for `make sim` and `make trim` are tt, ss, ff, sf and fs; ss takes the kit's high resistor and capacitor corner and ff the low one. `make model` and `make datasheet` need the drawn core, which `make extracted` builds first, and `make yield` takes about 22 minutes on three cores (30 minutes while a CI run shared the machine).
+Corners for `make sim` and `make trim` are tt, ss, ff, sf and fs; ss takes the kit's high resistor and capacitor corner and ff the low one. `make model` and `make datasheet` need the drawn core, which `make extracted` builds first, and `make yield` takes 22 to 24 minutes on three cores (30 minutes while a CI run shared the machine).
 
 ## Sign-off
 

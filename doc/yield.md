@@ -32,8 +32,8 @@ instance that a sample still asks for (codes 8, 24 and 16 first, then the guess 
 samples are then swept over 0 C to 70 C in 1 C steps at the corner's supply, and the drift is
 (max - min) / (mean x 70 C).
 
-Run: commit 6b965ac (clean), 2026-12-24, 4000 samples at each corner (tt, slow, fast), seeds 1 to
-20, numpy generator seeded with (1, index of the corner), 29.5 minutes of wall time.
+Run: commit 9c5781a (clean), 2026-12-24, 4000 samples at each corner (tt, slow, fast), seeds 1 to
+20, numpy generator seeded with (1, index of the corner), 24.0 minutes of wall time.
 
 ## Drift after trim
 
