@@ -33,7 +33,7 @@ Drive the code pins from logic on vdd with edges under 1 us. A code that changes
 
 ## Results
 
-Every figure below comes from one whole sign-off run (`signoff run signoff/amitrimref.toml` on a clean clone of commit 7176431, 2026-12-24), which ended SIGNOFF PASS. `.ci/run` on a clean clone of 6b965ac, which differs from 7176431 only in documents, generated files and the datasheet generator, ended SIGNOFF PASS on both configurations with the same figures, in 26 minutes 46 seconds while `make yield` ran beside it. In every bench the core is the drawn refcore, extracted with its wiring capacitance, and the buffer and the ladder are their schematics with estimated wire loads, so "extracted core" in the table means that mix. Each row is the worst value over the corners and mismatch samples that the row names, after the production trim. Corners are tt (1.8 V, 27 C), slow (ss with high resistor and capacitor corners, 1.5 V, 0 C) and fast (ff with low ones, 1.95 V, 70 C). Mismatch rows take 20 fixed-seed samples at each corner they name. doc/datasheet.md gives the same run as a datasheet, with its curves.
+Every figure below comes from one whole sign-off run (`signoff run signoff/amitrimref.toml` on a clean clone of commit 7176431, 2026-12-24), which ended SIGNOFF PASS. `.ci/run` on a clean clone of fe65c39, which differs from 7176431 in documents, generated files and the Python behind the trim, model, yield and datasheet (one shared checked operating point, no change to a circuit, bench or limit), with an empty HOME, ended SIGNOFF PASS on both configurations with the same figures in every row, in 21 minutes 23 seconds on eight cores with nothing else running. In every bench the core is the drawn refcore, extracted with its wiring capacitance, and the buffer and the ladder are their schematics with estimated wire loads, so "extracted core" in the table means that mix. Each row is the worst value over the corners and mismatch samples that the row names, after the production trim. Corners are tt (1.8 V, 27 C), slow (ss with high resistor and capacitor corners, 1.5 V, 0 C) and fast (ff with low ones, 1.95 V, 70 C). Mismatch rows take 20 fixed-seed samples at each corner they name. doc/datasheet.md gives the same run as a datasheet, with its curves.
 
 | Figure | Limit | Worst | Where | From |
 |---|---|---|---|---|
