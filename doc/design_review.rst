@@ -188,7 +188,7 @@ beside it. Figures are from the sign-off run quoted in the README unless a deck 
        amitrimref architecture (Ladder and trim) asks for about 1 nA. Against the failing case, a
        pin leaking through 1 GOhm to 0.9 V, 1 nA is only just enough: by Ohm's law (not simulated)
        a 1 nA pull-down meets the leak below 0.1 V, and one 30% weak leaves the pin 0.2 V above vss.
-       At 2 nA the open pins sat within 26 mV of their rails at every corner (openpins bench, run
+       At 2 nA the open pins sat within 26 mV of their rails at every corner (openpins bench, extracted core, run
        at 5eae15f), for 2 to 4 nA of supply current.
      - openpins bench (rows openpins_code at every corner, openpins_current at tt); idd bench at
        codes 15 and 16 (rows supply_current_code15 and supply_current_code16).

@@ -97,7 +97,7 @@ The zero-current state of the core is stable too, so the start-up injects curren
 
 ### Code pins
 
-Each code pin has a pull of about 2 nA, t4 up and t0 to t3 down, so an open pin reads as code 16. The pulls are mirrors of the buffer's bias diode on ibias, zero until the core runs, and cost 2 nA at codes 16 to 31 and 4 nA at codes 0 to 15. The amitrimref architecture (Ladder and trim) asks for about 1 nA, which would only just hold a pin that leaks through 1 GOhm to mid-rail. At 2 nA the open pins of the openpins bench, each leaking through 1 GOhm to 0.9 V, sat within 26 mV of their rails at every corner (run at 5eae15f).
+Each code pin has a pull of about 2 nA, t4 up and t0 to t3 down, so an open pin reads as code 16. The pulls are mirrors of the buffer's bias diode on ibias, zero until the core runs, and cost 2 nA at codes 16 to 31 and 4 nA at codes 0 to 15. The amitrimref architecture (Ladder and trim) asks for about 1 nA, which would only just hold a pin that leaks through 1 GOhm to mid-rail. At 2 nA the open pins of the openpins bench, each leaking through 1 GOhm to 0.9 V, sat within 26 mV of their rails at every corner (run at 5eae15f, extracted core).
 
 ## Trim
 
