@@ -55,18 +55,23 @@ pytest: netlist
 signoff: netlist layout osdi
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
-# the drawn core: Magic writes the GDS that sign-off judges
+# the drawn blocks, then the top that places them: Magic writes the GDS that sign-off judges
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
 
 .PHONY: layout pex
-layout:
+layout: $(addprefix layout-,$(DRAWN))
+
+layout-amitrimref: $(addprefix layout-,$(filter-out amitrimref,$(DRAWN)))
+
+layout-%:
 	@mkdir -p build/layout
-	@rm -f build/layout/refcore.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/refcore.tcl < /dev/null > build/layout/magic.log 2>&1 \
-		|| { tail -20 build/layout/magic.log >&2; exit 1; }
-	@test -s build/layout/refcore.gds || { tail -20 build/layout/magic.log >&2; \
-		echo "Magic wrote no build/layout/refcore.gds" >&2; exit 1; }
-	@grep refcore: build/layout/magic.log
+	@rm -f build/layout/$*.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1 \
+		|| { tail -20 build/layout/$*.log >&2; exit 1; }
+	@test -s build/layout/$*.gds || { tail -20 build/layout/$*.log >&2; \
+		echo "Magic wrote no build/layout/$*.gds" >&2; exit 1; }
+	@grep "^$*:" build/layout/$*.log
 
 # DRC, LVS, extraction and the core's own row, then the macro on the extracted core
 pex: netlist layout
