@@ -92,6 +92,25 @@ def test_netlist_counts_and_ports():
     assert " m=" not in text
 
 
+def test_string_at_ladder_level():
+    text = ladder_gen.netlist()
+    assert ".subckt ladder " in text and text.count(".subckt") == 1
+    body = text[text.index(".subckt ladder "):text.index(".ends ladder")]
+    taps = set(re.findall(r"\btap\d+\b", body))
+    assert taps == {f"tap{code}" for code in range(32)}
+    assert len(re.findall(r"^xr\S+ ", body, re.M)) == 33
+
+
+def test_no_ideal_elements():
+    """LVS refuses ideal elements, so neither the ladder nor its sheets carry wire capacitors."""
+    text = ladder_gen.netlist()
+    assert not re.search(r"^[CRL]\w* ", text, re.M | re.I)
+    assert ".nodeset" not in text
+    for name in ("tgate", "inv", "pulls"):
+        sheet = (ROOT / f"cells/ladder/{name}.sch").read_text()
+        assert "capa.sym" not in sheet and "res.sym" not in sheet
+
+
 def sheet_ports(name):
     text = (ROOT / f"cells/ladder/{name}.sch").read_text()
     return re.findall(r"^C \{i?o?pin\.sym\} .* lab=(\w+)\}$", text, re.M)
@@ -106,5 +125,26 @@ def test_pulls_on_every_code_pin():
     assert pins == [" ".join(ports)]
 
 
+def nodesets(text):
+    return {int(code): float(value)
+            for code, value in re.findall(r"v\(xdut\.xladder\.tap(\d+)\)=([\d.]+)", text)}
+
+
+def test_nodeset_include():
+    text = ladder_gen.nodeset()
+    assert text.startswith("* ") and "cells/ladder/ladder_gen.py" in text.split("\n")[0]
+    assert re.search(r"^\.nodeset ", text, re.M)
+    values = nodesets(text)
+    assert sorted(values) == list(range(32))
+    ordered = [values[code] for code in range(32)]
+    assert all(high > low for high, low in zip(ordered, ordered[1:]))
+    assert values[16] == pytest.approx(ladder_gen.VCORE, abs=5e-4)
+    top, segments, bottom = ladder_gen.design()
+    total = top + sum(segments) + bottom
+    assert values[31] == pytest.approx(bottom / total, abs=1e-4)
+    assert values[0] == pytest.approx(1 - top / total, abs=1e-4)
+
+
 def test_committed_netlist_is_current():
     assert (ROOT / "cells/ladder/ladder.spice").read_text() == ladder_gen.netlist()
+    assert (ROOT / "benches/ladder_nodeset.inc").read_text() == ladder_gen.nodeset()

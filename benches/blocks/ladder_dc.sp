@@ -33,17 +33,9 @@ xbias ibias ibias bias_supply bias_supply sky130_fd_pr__pfet_01v8 L=10 W=4 nf=1 
 vtail tail 0 0.35
 xinput tail fb tail 0 sky130_fd_pr__nfet_01v8_lvt L=5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 
-* The reference string has no tree, so fb minus its tap is the whole leakage error, tap loading included.
-* Note that ngspice's gmin across every junction of the tree, not the devices, sets most of that error.
-* With a mismatch draw the two strings differ, so leak_pct then holds their mismatch as well.
-xreference top 0 ref0 ref1 ref2 ref3 ref4 ref5 ref6 ref7 ref8 ref9 ref10 ref11 ref12 ref13 ref14 ref15
-+ ref16 ref17 ref18 ref19 ref20 ref21 ref22 ref23 ref24 ref25 ref26 ref27 ref28 ref29 ref30 ref31 ladder_string
-
 * only what the control block reads, because every lookup scans the saved vectors
 .save fb top i(vtop) i(vsupply)
 .save t0 t1 t2 t3 t4 drive0 drive1 drive2 drive3 drive4 i(vcode0) i(vcode1) i(vcode2) i(vcode3) i(vcode4)
-.save ref0 ref1 ref2 ref3 ref4 ref5 ref6 ref7 ref8 ref9 ref10 ref11 ref12 ref13 ref14 ref15
-.save ref16 ref17 ref18 ref19 ref20 ref21 ref22 ref23 ref24 ref25 ref26 ref27 ref28 ref29 ref30 ref31
 .save xladder.tap0 xladder.tap1 xladder.tap2 xladder.tap3 xladder.tap4 xladder.tap5 xladder.tap6 xladder.tap7 xladder.tap8 xladder.tap9 xladder.tap10
 .save xladder.tap11 xladder.tap12 xladder.tap13 xladder.tap14 xladder.tap15 xladder.tap16 xladder.tap17 xladder.tap18 xladder.tap19 xladder.tap20 xladder.tap21
 .save xladder.tap22 xladder.tap23 xladder.tap24 xladder.tap25 xladder.tap26 xladder.tap27 xladder.tap28 xladder.tap29 xladder.tap30 xladder.tap31
@@ -85,7 +77,8 @@ while c < 32
   end
 
   let ratio[c] = v(fb) / v(top)
-  let reference = v(ref$&c)
+  * fb against its own tap: the leakage of the tree, since the tree carries no other current
+  let reference = taps[c]
   let leak[c] = 100 * (v(fb) - reference) / reference
 
   * the tap nearest to fb on the ladder's own string must be the code's
@@ -101,9 +94,8 @@ while c < 32
     let counts[1] = counts[1] + 1
   end
 
-  * both strings hang on vtop
   if c = 16
-    let string_mohm = -2e-6 * v(top) / i(vtop)
+    let string_mohm = -1e-6 * v(top) / i(vtop)
     let idd_na = -1e9 * i(vsupply)
     echo "string_mohm = $&string_mohm"
     echo "idd_na = $&idd_na"

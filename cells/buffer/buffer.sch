@@ -70,13 +70,13 @@ T {gates on load, one VSG below vdd, so the pair
 and the cascodes stay saturated from ss 0 C
 at 5 uA to ff 70 C. Wide for a low VGS} 160 -50 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 180 100 0 0 {name=Mpair_n L=5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 180 100 0 0 {name=Mpair_n[1:0] L=5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 200 70 0 1 {name=l29 sig_type=std_logic lab=drain_n}
 C {lab_pin.sym} 160 100 0 0 {name=l30 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 200 130 0 1 {name=l31 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 200 100 0 1 {name=l32 sig_type=std_logic lab=vss}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 100 0 0 {name=Mpair_p L=5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 100 0 0 {name=Mpair_p[1:0] L=5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 460 70 0 1 {name=l33 sig_type=std_logic lab=drain_p}
 C {lab_pin.sym} 420 100 0 0 {name=l34 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 460 130 0 1 {name=l35 sig_type=std_logic lab=tail}
@@ -182,32 +182,6 @@ goes there. A small Cc_p still has to stay for
 5 uA, where Mout_n is off. Without it the
 loop oscillates at 5 uA. Bottom plates on out} 1480 160 0 0 0.2 0.2 {}
 
-C {capa.sym} 1800 -200 0 0 {name=Cw1 value=5f m=1}
-C {lab_pin.sym} 1800 -230 0 1 {name=l85 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1800 -170 0 1 {name=l86 sig_type=std_logic lab=vss}
-T {out spans both output devices
-and both Miller capacitors} 1780 -150 0 0 0.2 0.2 {}
-
-C {capa.sym} 1800 0 0 0 {name=Cw2 value=2f m=1}
-C {lab_pin.sym} 1800 -30 0 1 {name=l87 sig_type=std_logic lab=gate_p}
-C {lab_pin.sym} 1800 30 0 1 {name=l88 sig_type=std_logic lab=vss}
-
-C {capa.sym} 1960 0 0 0 {name=Cw3 value=2f m=1}
-C {lab_pin.sym} 1960 -30 0 1 {name=l89 sig_type=std_logic lab=gate_n}
-C {lab_pin.sym} 1960 30 0 1 {name=l90 sig_type=std_logic lab=vss}
-T {output gates run to their
-Miller capacitor} 1780 50 0 0 0.2 0.2 {}
-
-C {capa.sym} 1800 200 0 0 {name=Cw4 value=3f m=1}
-C {lab_pin.sym} 1800 170 0 1 {name=l91 sig_type=std_logic lab=nref}
-C {lab_pin.sym} 1800 230 0 1 {name=l92 sig_type=std_logic lab=vss}
-
-C {capa.sym} 1960 200 0 0 {name=Cw5 value=3f m=1}
-C {lab_pin.sym} 1960 170 0 1 {name=l93 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 1960 230 0 1 {name=l94 sig_type=std_logic lab=vss}
-T {bias lines cross the cell
-to every sink and source} 1780 250 0 0 0.2 0.2 {}
-
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1220 -500 0 0 {name=Mhold L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1240 -530 0 1 {name=l200 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1200 -500 0 0 {name=l201 sig_type=std_logic lab=ready}
@@ -294,13 +268,3 @@ T {0.5 pF ties gate_p to vdd and halves what is left
 of the injector's error on either edge. 1 pF did
 better on steps but cost 8 degrees of margin and
 6 us of load-step settling. Bottom plate on vdd} 2780 -450 0 0 0.2 0.2 {}
-
-C {capa.sym} 3100 -200 0 0 {name=Cw6 value=2f m=1}
-C {lab_pin.sym} 3100 -230 0 1 {name=l234 sig_type=std_logic lab=rise}
-C {lab_pin.sym} 3100 -170 0 1 {name=l235 sig_type=std_logic lab=vss}
-
-C {capa.sym} 3100 100 0 0 {name=Cw7 value=2f m=1}
-C {lab_pin.sym} 3100 70 0 1 {name=l236 sig_type=std_logic lab=fall}
-C {lab_pin.sym} 3100 130 0 1 {name=l237 sig_type=std_logic lab=vss}
-T {injector nets run to
-their capacitors} 3080 160 0 0 0.2 0.2 {}

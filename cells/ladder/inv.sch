@@ -18,8 +18,4 @@ C {lab_pin.sym} 20 90 0 1 {name=l5 sig_type=std_logic lab=out}
 C {lab_pin.sym} -20 120 0 0 {name=l6 sig_type=std_logic lab=in}
 C {lab_pin.sym} 20 150 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 120 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {capa.sym} 200 60 0 0 {name=Cw1 m=1 value=0.3f}
-C {lab_pin.sym} 200 30 0 1 {name=l9 sig_type=std_logic lab=out}
-C {lab_pin.sym} 200 90 0 1 {name=l10 sig_type=std_logic lab=vss}
 T {static code input: minimum W and long L keep the off leakage low, speed does not matter} 60 -20 0 0 0.2 0.2 {}
-T {drain strap to the tree's complement line} 220 50 0 0 0.2 0.2 {}

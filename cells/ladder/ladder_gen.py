@@ -28,13 +28,12 @@ FEEDFORWARD_SIDE = 22
 MIN_SPAN_PCT = 10.0
 STEP_TOLERANCE_PCT = 0.1
 
-# wire loads, in fF
-TAP_WIRE = 2.0
-TREE_WIRE = {1: 1.0, 2: 1.5, 3: 3.0, 4: 6.0, 5: 5.0}
-CODE_WIRE = 10.0
-BIAS_WIRE = 5.0
+# The macro decks instantiate the macro as xdut, and the macro the ladder as xladder.
+NODESET_PATH = "xdut.xladder"
 
-OUTPUT = Path(__file__).resolve().parent / "ladder.spice"
+ROOT = Path(__file__).resolve().parents[2]
+OUTPUT = ROOT / "cells/ladder/ladder.spice"
+NODESET_OUTPUT = ROOT / "benches/ladder_nodeset.inc"
 
 
 class LadderError(ValueError):
@@ -122,33 +121,24 @@ def tree_node(level, index):
 
 
 def string_lines(top, segments, bottom_units):
-    taps = " ".join(f"tap{code}" for code in range(CODES))
-    lines = [f".subckt ladder_string top vss {taps}",
-             f"xrtop top tap0 vss {RESISTOR} l={chunk_length(top)}"]
+    lines = [f"xrtop top tap0 vss {RESISTOR} l={chunk_length(top)}"]
     for code, units in enumerate(segments):
         lines.append(f"xr{code} tap{code} tap{code + 1} vss {RESISTOR} l={chunk_length(units)}")
     lines.append(f"xrbottom tap{CODES - 1} vss vss {RESISTOR} l={chunk_length(bottom_units)}")
-    lines.append(".ends ladder_string")
     return lines
 
 
-def nodeset_lines(top, segments, bottom_units):
+def nodeset_lines(top, segments, bottom_units, path=NODESET_PATH):
     """Tap voltages for 1.000 V at top, as starting values for the operating point."""
     total = top + sum(segments) + bottom_units
-    values = [f"v(tap{code})={below / total:.4f}" for code, below in enumerate(units_below(segments, bottom_units))]
-    return [(".nodeset " if start == 0 else "+ ") + " ".join(values[start:start + 8]) for start in range(0, CODES, 8)]
+    values = [f"v({path}.tap{code})={below / total:.4f}"
+              for code, below in enumerate(units_below(segments, bottom_units))]
+    return [(".nodeset " if start == 0 else "+ ") + " ".join(values[start:start + 4]) for start in range(0, CODES, 4)]
 
 
 def ladder_lines(top, segments, bottom_units):
-    taps = " ".join(f"tap{code}" for code in range(CODES))
-    lines = [".subckt ladder vdd vss top fb t0 t1 t2 t3 t4 ibias",
-             f"xstring top vss {taps} ladder_string", ""]
-
-    # Newton steps from zero can put tens of volts across a unit, where the kit's field term turns the
-    # body resistance negative and the matrix singular. Gmin stepping recovers, but takes up to a minute
-    # at ss and 0 C. Starting the taps near their values avoids it.
-    lines.append("* starting point")
-    lines += nodeset_lines(top, segments, bottom_units)
+    lines = [".subckt ladder vdd vss top fb t0 t1 t2 t3 t4 ibias", "* string"]
+    lines += string_lines(top, segments, bottom_units)
     lines.append("")
 
     lines.append("* code complements")
@@ -182,21 +172,21 @@ def ladder_lines(top, segments, bottom_units):
     # Its metal3 plate (c1) goes to top, so its substrate cap loads the buffer output and not the tap.
     lines.append("* divider compensation")
     lines.append(f"xfeedforward tap{MID_CODE} top sky130_fd_pr__cap_mim_m3_1 w={FEEDFORWARD_SIDE:g} l={FEEDFORWARD_SIDE:g}")
-    lines.append("")
-
-    lines.append("* wire loads: tap straps, tree routes growing with their span, code lines along the tree, bias to the pulls")
-    for code in range(CODES):
-        lines.append(f"Cw_tap{code} tap{code} vss {TAP_WIRE:g}f")
-    for level in range(1, LEVELS + 1):
-        for index in range(CODES >> level):
-            node = tree_node(level, index)
-            lines.append(f"Cw_{node} {node} vss {TREE_WIRE[level]:g}f")
-    for bit in range(LEVELS):
-        lines.append(f"Cw_t{bit} t{bit} vss {CODE_WIRE:g}f")
-        lines.append(f"Cw_t{bit}b t{bit}b vss {CODE_WIRE:g}f")
-    lines.append(f"Cw_ibias ibias vss {BIAS_WIRE:g}f")
     lines.append(".ends ladder")
     return lines
+
+
+# Newton steps from zero can put tens of volts across a string piece, where the kit's field term turns
+# the body resistance negative and the matrix singular. Gmin stepping recovers, but takes up to a minute
+# at ss and 0 C. Starting the taps near their values avoids it. The nodesets go into a deck include
+# rather than the subcircuit, because the extracted ladder does not carry a subcircuit's own.
+def nodeset(vcore=VCORE):
+    top, segments, bottom_units = design(vcore)
+    head = [
+        "* ladder tap nodesets typed out by cells/ladder/ladder_gen.py. Do not edit by hand, rerun the script.",
+        f"* tap voltages for 1.000 V at top, on the ladder inside the macro ({NODESET_PATH})",
+    ]
+    return "\n".join(head + nodeset_lines(top, segments, bottom_units)) + "\n"
 
 
 def netlist(vcore=VCORE):
@@ -216,15 +206,17 @@ def netlist(vcore=VCORE):
         ".include build/netlist/pulls.spice",
         "",
     ]
-    return "\n".join(head + string_lines(top, segments, bottom_units) + [""] + ladder_lines(top, segments, bottom_units)) + "\n"
+    return "\n".join(head + ladder_lines(top, segments, bottom_units)) + "\n"
 
 
 def main():
     try:
         text = netlist()
+        starts = nodeset()
     except LadderError as error:
         sys.exit(f"ladder_gen: {error}")
     OUTPUT.write_text(text)
+    NODESET_OUTPUT.write_text(starts)
     for line in text.split("\n")[1:3]:
         print(line[2:])
 

@@ -32,9 +32,6 @@ C {lab_pin.sym} 1620 210 0 1 {name=l13 sig_type=std_logic lab=t3,t2,t1,t0}
 C {lab_pin.sym} 1580 240 0 0 {name=l14 sig_type=std_logic lab=sink_gate}
 C {lab_pin.sym} 1620 240 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 270 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {capa.sym} 2000 240 0 0 {name=Cw1 m=1 value=2f}
-C {lab_pin.sym} 2000 210 0 1 {name=l17 sig_type=std_logic lab=sink_gate}
-C {lab_pin.sym} 2000 270 0 1 {name=l18 sig_type=std_logic lab=vss}
 T {pull-up on t4, so an open pin reads as code 16} 60 -60 0 0 0.2 0.2 {}
 T {gate on ibias: a mirror of the buffer's Mbias units (W 4, L 10, about 20 nA each)} 60 -40 0 0 0.2 0.2 {}
 T {seven in series at W 4, L 19 stay in Mbias's own bin and give about 2 nA,} 60 -20 0 0 0.2 0.2 {}
@@ -45,4 +42,3 @@ T {off until the core runs, with ibias at vdd} 860 -20 0 0 0.2 0.2 {}
 T {W 4, L 10, weak inversion at 2 nA, in the pull-downs' bin} 860 300 0 0 0.2 0.2 {}
 T {pull-downs on t0 to t3, about 2 nA each} 1660 160 0 0 0.2 0.2 {}
 T {L 12 against the diode's 10 takes back the 15 % that a pin driven to vdd adds through the drain voltage} 1660 300 0 0 0.2 0.2 {}
-T {gate line along the four pull-downs} 2020 230 0 0 0.2 0.2 {}

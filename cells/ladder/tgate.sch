@@ -20,14 +20,7 @@ C {lab_pin.sym} 260 30 0 1 {name=l5 sig_type=std_logic lab=a}
 C {lab_pin.sym} 220 60 0 0 {name=l6 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 260 90 0 1 {name=l7 sig_type=std_logic lab=b}
 C {lab_pin.sym} 260 60 0 1 {name=l8 sig_type=std_logic lab=vdd}
-C {capa.sym} 460 60 0 0 {name=Cw1 m=1 value=0.3f}
-C {lab_pin.sym} 460 30 0 1 {name=l9 sig_type=std_logic lab=a}
-C {lab_pin.sym} 460 90 0 1 {name=l10 sig_type=std_logic lab=vss}
-C {capa.sym} 580 60 0 0 {name=Cw2 m=1 value=0.3f}
-C {lab_pin.sym} 580 30 0 1 {name=l11 sig_type=std_logic lab=b}
-C {lab_pin.sym} 580 90 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {W 1 keeps Ron under 500k at ss, 0 C, 1.5 V, and the junctions small on the string} 50 110 0 0 0.2 0.2 {}
 T {L 0.5 for low leakage, the off gate sits 0.6 V below the taps} 50 130 0 0 0.2 0.2 {}
 T {short L for the lowest |Vth|, so the pfet carries the high taps at 1.5 V where the nfet fades} 290 110 0 0 0.2 0.2 {}
 T {off, it sees VGS of 0.6 V or more, so the short channel does not leak} 290 130 0 0 0.2 0.2 {}
-T {diffusion straps joining the two devices} 440 110 0 0 0.2 0.2 {}

@@ -82,3 +82,36 @@ C {lab_pin.sym} 780 300 0 0 {name=l40 sig_type=std_logic lab=ready}
 C {lab_pin.sym} 820 330 0 1 {name=l41 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 300 0 1 {name=l42 sig_type=std_logic lab=vss}
 T {Gate capacitor of about 0.8 pF on ready sets that delay} 860 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -300 0 0 {name=Mlow_sense L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1320 -330 0 1 {name=ls1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1280 -300 0 0 {name=ls2 sig_type=std_logic lab=vcore}
+C {lab_pin.sym} 1320 -270 0 1 {name=ls3 sig_type=std_logic lab=supply_ok}
+C {lab_pin.sym} 1320 -300 0 1 {name=ls4 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -150 0 0 {name=Mlow_sink L=9 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 -180 0 1 {name=ls5 sig_type=std_logic lab=supply_ok}
+C {lab_pin.sym} 1280 -150 0 0 {name=ls6 sig_type=std_logic lab=ngate}
+C {lab_pin.sym} 1320 -120 0 1 {name=ls7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 -150 0 1 {name=ls8 sig_type=std_logic lab=vss}
+T {Supply-low sense. The lvt pfet from vdd with its gate at vcore must source
+the IP that the sink copies from M1, which it does only while vdd is above
+vcore + VSG: about 1.43 V at ss and 0 C, 1.28 V at tt and 1.11 V at ff, 70 C.
+Small gate, because its channel sits at vdd and couples vcore to every supply edge} 1360 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -300 0 0 {name=Mlow_up L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1720 -330 0 1 {name=ls9 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1680 -300 0 0 {name=ls10 sig_type=std_logic lab=supply_ok}
+C {lab_pin.sym} 1720 -270 0 1 {name=ls11 sig_type=std_logic lab=supply_low}
+C {lab_pin.sym} 1720 -300 0 1 {name=ls12 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -150 0 0 {name=Mlow_down L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 -180 0 1 {name=ls13 sig_type=std_logic lab=supply_low}
+C {lab_pin.sym} 1680 -150 0 0 {name=ls14 sig_type=std_logic lab=supply_ok}
+C {lab_pin.sym} 1720 -120 0 1 {name=ls15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1720 -150 0 1 {name=ls16 sig_type=std_logic lab=vss}
+T {lvt pull-up, so that the inverter still
+switches in a dip to 0.9 V} 1760 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 50 0 0 {name=Mlow_clear L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 20 0 1 {name=ls17 sig_type=std_logic lab=ready}
+C {lab_pin.sym} 1680 50 0 0 {name=ls18 sig_type=std_logic lab=supply_low}
+C {lab_pin.sym} 1720 80 0 1 {name=ls19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1720 50 0 1 {name=ls20 sig_type=std_logic lab=vss}
+T {Clears ready during the dip itself, so the buffer is held
+before the supply returns} 1760 20 0 0 0.2 0.2 {}

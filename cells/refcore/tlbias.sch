@@ -33,7 +33,7 @@ C {lab_pin.sym} 480 -500 0 0 {name=l10 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 520 -470 0 1 {name=l11 sig_type=std_logic lab=vcore}
 C {lab_pin.sym} 520 -500 0 1 {name=l12 sig_type=std_logic lab=vdd}
 T {Same 4/16 unit as the bmult mirror, IP/2 each. Node a gets IP for M4 and IP/2 each for M3 and M5} 0 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -250 0 0 {name=M4 L=9 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -250 0 0 {name=M4 L=9 W=2.1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -280 0 1 {name=l13 sig_type=std_logic lab=a}
 C {lab_pin.sym} -20 -250 0 0 {name=l14 sig_type=std_logic lab=a}
 C {lab_pin.sym} 20 -220 0 1 {name=l15 sig_type=std_logic lab=vr2}
