@@ -73,15 +73,17 @@ layout-%:
 		echo "Magic wrote no build/layout/$*.gds" >&2; exit 1; }
 	@grep "^$*:" build/layout/$*.log
 
-# DRC, LVS, extraction and the core's own row, then the macro on the extracted core
+# DRC, LVS, extraction and each drawn block's own row, then the macro on the extracted blocks
+DRAWN_CONFIGS := $(addprefix signoff/,$(addsuffix .toml,refcore buffer ladder macro))
+
 pex: netlist layout
-	signoff run signoff/refcore.toml
+	@for config in $(DRAWN_CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 	signoff sim signoff/amitrimref.toml trim --corner tt --samples 0
 
-# the drawn core as the sign-off simulates it, for runs outside signoff
+# the drawn blocks as the sign-off simulates them, for runs outside signoff
 .PHONY: extracted
 extracted: netlist layout
-	signoff extract signoff/amitrimref.toml refcore
+	signoff extract signoff/amitrimref.toml refcore buffer ladder
 
 # the Verilog-A model, compiled to OSDI for ngspice
 .PHONY: osdi

@@ -71,20 +71,21 @@ def header(process, temp, vdd, seed=None, passive=None):
     return "\n".join(lines) + "\n"
 
 
-EXTRACTED = "build/extracted/refcore.spice"
+EXTRACTED = {block: f"build/extracted/{block}.spice" for block in ("refcore", "buffer", "ladder")}
 
 
 def netlist(extracted=False):
     """The three blocks, as signoff hands them to a bench. The leaf netlists come in through the blocks' own includes.
-    With extracted, the core is the drawn one that 'make extracted' writes, as the sign-off simulates it."""
-    core = EXTRACTED if extracted else "cells/refcore/refcore.spice"
-    files = [core, "build/netlist/buffer.spice", "cells/ladder/ladder.spice"]
-    needed = files + ["build/netlist/tgate.spice", "build/netlist/inv.spice", "build/netlist/pulls.spice"]
-    if not extracted:
-        needed += ["build/netlist/startup.spice", "build/netlist/bmult.spice", "build/netlist/tlbias.spice"]
+    With extracted, the blocks are the drawn ones that 'make extracted' writes, as the sign-off simulates them."""
+    if extracted:
+        files = list(EXTRACTED.values())
+        missing = [name for name in files if not (ROOT / name).is_file()]
+        if missing:
+            raise SpiceError(f"missing {', '.join(missing)}; run 'make extracted' (after 'make layout') first")
+        return "".join(f".include {ROOT / name}\n" for name in files)
+    files = ["cells/refcore/refcore.spice", "build/netlist/buffer.spice", "cells/ladder/ladder.spice"]
+    needed = files + [f"build/netlist/{sheet}.spice" for sheet in ("tgate", "inv", "pulls", "startup", "bmult", "tlbias")]
     missing = [name for name in needed if not (ROOT / name).is_file()]
-    if EXTRACTED in missing:
-        raise SpiceError(f"missing {EXTRACTED}; run 'make extracted' (after 'make layout') first")
     if missing:
         raise SpiceError(f"missing netlists ({', '.join(missing)}); run 'make netlist' first")
     return "".join(f".include {ROOT / name}\n" for name in files)
@@ -186,6 +187,7 @@ class Session:
         taken again by a transient from zero, as the circuit powers up. Returns settled() of the last point."""
         self.command("op")
         if not settled():
+            self.log.write("note: false operating point refused, taken again by a transient from zero\n")
             self.command("optran 0 0 0 1u 2m 0\nop")
         return settled()
 

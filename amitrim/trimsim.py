@@ -7,6 +7,7 @@ from .spice import ROOT, Session, SpiceError
 
 TOP = ROOT / "cells/amitrimref.spice"
 CODES = ROOT / "benches/codes.inc"
+NODESET = ROOT / "benches/ladder_nodeset.inc"
 REGULATION = 0.05
 
 
@@ -20,6 +21,7 @@ def deck(header, netlist):
 
 vsup vdd 0 {{vdd}}
 xdut vdd 0 vref t0 t1 t2 t3 t4 amitrimref
+.include {NODESET}
 cload vref 0 20p
 .include {CODES}
 .end

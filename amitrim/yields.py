@@ -498,8 +498,6 @@ def main(argv=None):
 
     try:
         environment = spice.environment(osdi=True)
-        if not (ROOT / spice.EXTRACTED).is_file():
-            raise SpiceError(f"missing {spice.EXTRACTED}; run 'make extracted' first")
         spice.netlist(extracted=True)
     except SpiceError as error:
         sys.exit(f"error: {error}")

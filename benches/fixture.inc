@@ -4,6 +4,7 @@
 .param iload=0
 
 xdut vdd 0 vref t0 t1 t2 t3 t4 amitrimref
+.include benches/ladder_nodeset.inc
 cload vref 0 20p
 iload vref 0 {iload}
 

@@ -1,5 +1,5 @@
 * ladder tap nodesets typed out by cells/ladder/ladder_gen.py. Do not edit by hand, rerun the script.
-* tap voltages for 1.000 V at top, on the ladder inside the macro (xdut.xladder)
+* tap voltages for 1.000 V at top, on the ladder instance xdut.xladder
 .nodeset v(xdut.xladder.tap0)=0.8428 v(xdut.xladder.tap1)=0.8367 v(xdut.xladder.tap2)=0.8307 v(xdut.xladder.tap3)=0.8246
 + v(xdut.xladder.tap4)=0.8186 v(xdut.xladder.tap5)=0.8125 v(xdut.xladder.tap6)=0.8065 v(xdut.xladder.tap7)=0.8005
 + v(xdut.xladder.tap8)=0.7944 v(xdut.xladder.tap9)=0.7884 v(xdut.xladder.tap10)=0.7823 v(xdut.xladder.tap11)=0.7763

@@ -7,6 +7,7 @@
 xcore vdd 0 vcore ibias ready refcore
 xbuf vdd 0 vcore fb vbuf ibias ready buffer
 xladder vdd 0 vref fb t0 t1 t2 t3 t4 ibias ladder
+.include benches/ladder_nodeset_blocks.inc
 cwire_vcore vcore 0 10f
 cwire_ibias ibias 0 10f
 cwire_fb fb 0 5f

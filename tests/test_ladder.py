@@ -147,4 +147,5 @@ def test_nodeset_include():
 
 def test_committed_netlist_is_current():
     assert (ROOT / "cells/ladder/ladder.spice").read_text() == ladder_gen.netlist()
-    assert (ROOT / "benches/ladder_nodeset.inc").read_text() == ladder_gen.nodeset()
+    for output, path in ladder_gen.NODESETS.items():
+        assert output.read_text() == ladder_gen.nodeset(path=path)

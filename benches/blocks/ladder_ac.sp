@@ -19,6 +19,7 @@ rcode3 drive3 t3 10k
 rcode4 drive4 t4 10k
 
 xladder vdd 0 top fb t0 t1 t2 t3 t4 ibias ladder
+.include benches/ladder_nodeset_blocks.inc
 
 * one unit of the buffer's Mbias, fed as the core feeds it
 ifeed ibias 0 20n

@@ -28,12 +28,14 @@ FEEDFORWARD_SIDE = 22
 MIN_SPAN_PCT = 10.0
 STEP_TOLERANCE_PCT = 0.1
 
-# The macro decks instantiate the macro as xdut, and the macro the ladder as xladder.
+# The macro decks instantiate the macro as xdut, and the macro the ladder as xladder. The loop
+# probe, the block decks and the model fit place the blocks themselves, with the ladder as xladder.
 NODESET_PATH = "xdut.xladder"
+BLOCK_PATH = "xladder"
 
 ROOT = Path(__file__).resolve().parents[2]
 OUTPUT = ROOT / "cells/ladder/ladder.spice"
-NODESET_OUTPUT = ROOT / "benches/ladder_nodeset.inc"
+NODESETS = {ROOT / "benches/ladder_nodeset.inc": NODESET_PATH, ROOT / "benches/ladder_nodeset_blocks.inc": BLOCK_PATH}
 
 
 class LadderError(ValueError):
@@ -180,13 +182,13 @@ def ladder_lines(top, segments, bottom_units):
 # the body resistance negative and the matrix singular. Gmin stepping recovers, but takes up to a minute
 # at ss and 0 C. Starting the taps near their values avoids it. The nodesets go into a deck include
 # rather than the subcircuit, because the extracted ladder does not carry a subcircuit's own.
-def nodeset(vcore=VCORE):
+def nodeset(vcore=VCORE, path=NODESET_PATH):
     top, segments, bottom_units = design(vcore)
     head = [
         "* ladder tap nodesets typed out by cells/ladder/ladder_gen.py. Do not edit by hand, rerun the script.",
-        f"* tap voltages for 1.000 V at top, on the ladder inside the macro ({NODESET_PATH})",
+        f"* tap voltages for 1.000 V at top, on the ladder instance {path}",
     ]
-    return "\n".join(head + nodeset_lines(top, segments, bottom_units)) + "\n"
+    return "\n".join(head + nodeset_lines(top, segments, bottom_units, path)) + "\n"
 
 
 def netlist(vcore=VCORE):
@@ -212,11 +214,12 @@ def netlist(vcore=VCORE):
 def main():
     try:
         text = netlist()
-        starts = nodeset()
+        starts = {output: nodeset(path=path) for output, path in NODESETS.items()}
     except LadderError as error:
         sys.exit(f"ladder_gen: {error}")
     OUTPUT.write_text(text)
-    NODESET_OUTPUT.write_text(starts)
+    for output, lines in starts.items():
+        output.write_text(lines)
     for line in text.split("\n")[1:3]:
         print(line[2:])
 

@@ -5,6 +5,7 @@
 vsupply vdd 0 {vdd}
 vtop top 0 1.0
 xladder vdd 0 top fb t0 t1 t2 t3 t4 ibias ladder
+.include benches/ladder_nodeset_blocks.inc
 .include benches/codes.inc
 
 * one unit of the buffer's bias diode, fed at the core's current for one unit

@@ -15,6 +15,9 @@ Each failure met while designing, with its cause and the fix. Block figures come
 - **Kick stayed low during a 100 us supply ramp**, because the pull-up carries only picoamps below 1 V of supply, so ready was high and did not hold the buffer. A 200 fF MIM capacitor from vdd to kick makes kick follow any fast ramp.
 - **ready rose 20 us after the injector let go**, while vcore was still 4% high from the injection, and vref peaked at 1.06 (tt) and 1.10 (fast) times its trimmed level on the 100 us ramp. ready now charges from a weak copy of IP into a 0.8 pF gate capacitor, so the buffer is released once vcore has settled (peaks 1.007 to 1.014).
 - **The extracted core recovered from a 0.5 V dip in 948 us against 1,023 us at first**, where the schematic took 523 us. The wiring on kick (56 fF) and ready (55 fF) slowed the start-up. The start-up got its own row with kick's devices beside the buses (kick 47 fF, ready 23 fF).
+- **vref peaked at 1.10 times its trimmed level after a 5 us dip to 0.9 V (tt).** The core ran on through the dip, but the buffer dropped out: with vdd near vref the loop drove the output pMOS fully on, and the returning supply found it wide open. A dip that stops the core leaves ready high as well, since only kick clears it and kick rises only on the supply's return. A supply-low sense now clears ready during the dip itself: an lvt pfet from vdd with its gate at vcore must source a copy of IP, which it does only above about 1.43 V at ss, 0 C, 1.28 V at tt and 1.11 V at ff, 70 C, so the buffer is held through every dip deep enough for it to drop out. Peaks after 5 us dips to 0.5 V to 1.4 V are 1.00 to 1.02 (schematic core, dip decks at tt, slow and fast).
+- **The first sense device, W 1 um by L 20 um, coupled vcore to the supply.** Its gate sits on vcore and its channel at vdd, so 170 fF of gate carried each supply edge into vcore, and a 50 us dip to 1.4 V then peaked at 1.054 (tt), above the 1.05 of the new brownout_peak row. At W 0.42 um, L 8 um (3.4 um2 of gate) the same dip peaks at 1.029, with the same trip points within 10 mV.
+- **The trimmed output's drift curve had its vertex near 20 C** at every corner, so its box drift was 15 to 17 ppm/C where the same curvature centred gives about 9. A slightly wider M4 lowers the PTAT part of its VGS. W 2.2 um overshot to a vertex near 48 C (17.4 ppm/C on vcore at tt), W 2.1 um puts it at 33 to 35 C and the trimmed output at 9.4 to 9.5 ppm/C (drift bench, every corner, schematic core).
 
 ## Buffer
 
@@ -25,6 +28,8 @@ Each failure met while designing, with its cause and the fix. Block figures come
 - **Phase margin of 49.6 degrees** with a fast, 130 nA core and a 5 MOhm tap, from the pair's gate capacitance on the tap. Smaller pair and 1.6 pF Miller capacitors, 57 degrees on the block.
 - **The hold device leaked into gate_p at ff, 70 C.** An lvt pMOS of W 0.42, L 1 at zero VSG leaked 633 pA with ready high, which moved the offset by 1.3 mV and the gain from 72.5 to 71.6 dB. At L 8 it leaks 42 pA and still holds gate_p within 3.4 mV of vdd from 0.6 V of supply at ss, 0 C.
 - **A hold device of standard pfet let vref reach 0.6 V during the ramp at ss, 0 C**, because it needs 1.1 V of VSG there. The hold device is pfet_01v8_lvt.
+- **A smaller rise capacitor looked like a cure for the peak after a dip.** With Crise at 10 by 10 um the 5 us dips at tt peaked at 1.00 to 1.02 instead of up to 1.10, and at 22 and 31 um they peaked higher still. With the supply-low sense in place the drawn 15.6 um gives the same peaks, so Crise stays as it was, and the supply-step response that it was sized for is unchanged.
+- **The input pair could not be a common centroid** with one W 4 um device a side. Each side is an instance array of two W 2 um units in an A B B A row with dummies (offset without mismatch 0.16 to 0.54 mV on the buffer's own bench).
 
 ## Ladder
 
@@ -47,6 +52,7 @@ Each failure met while designing, with its cause and the fix. Block figures come
 - **The centroid array's rows had different heights**, because rows holding M6 or M7 need one more track, so the pairs' centroids were off. Every row of a group has one channel height.
 - **A let vector made in one analysis was missing in the next**, since every analysis opens a plot of its own. Values carried across analyses go in variables or the const plot (a string variable rounds to six digits).
 - **ngspice's @ probe cannot name a device of an instance array**, since it ends the name at the first ], so array units are listed with show in the block decks.
+- **The extracted ladder lost the tap nodesets** that ladder.spice held inside its subcircuit, so false operating points fell back to op.inc's 2 ms transient more often. The string now sits at the ladder's own level, where the extraction keeps the tap names, and the nodesets are deck includes typed out by ladder_gen.py (benches/ladder_nodeset.inc for the macro, ladder_nodeset_blocks.inc for decks that place the blocks). Refused operating points over trim, drift, line and idd at tt, slow and fast fell from 27 to 10, and the set's wall time from 101 s to 75 s (buffer and ladder extracted, schematic core).
 
 ## Model
 
