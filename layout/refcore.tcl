@@ -22,7 +22,8 @@ set unit {
     mb  {n 4 9 ibias ngate vss}
     ms1 {n 4 9 s1 ngate vss}
     ms2 {n 4 9 s2 ngate vss}
-    m4  {n 2 9 a a vr2}
+    mlow_sink {n 4 9 supply_ok ngate vss}
+    m4  {n 2.1 9 a a vr2}
     dr  {n 1.2 10 vss vss vss}
     D   {n 2 5 vss vss vss}
     A   {n 2 5 a a s1}
@@ -30,6 +31,7 @@ set unit {
     6   {n 2 5 b b s1}
     7   {n 2 5 vcore vcore s2}
 }
+set generator {n nfet_01v8 p pfet_01v8 l pfet_01v8_lvt}
 
 # Start-up, sizes as in its sheet
 set pullup {0.42 20}
@@ -40,22 +42,30 @@ set readyup {0.42 20}
 set readydown {1 1}
 set delay {10 10}
 set kick {14 14}
+set lowsense {0.42 8}
+set lowswitch {0.42 2}
+set lowclear {1 1}
 foreach {name model size nets} {
     msu1 p pullup {pull1 vcore vdd}
     msu2 p pullup {pull2 vcore pull1}
     msu3 p pullup {pull3 vcore pull2}
     msu4 p pullup {kick vcore pull3}
     mrp p readyup {ready pgate vdd}
+    mlow_sense l lowsense {vdd vcore supply_ok}
+    mlow_up l lowswitch {supply_low supply_ok vdd}
     msv n sense {kick vcore sense}
     msd n sink {sense ngate vss}
     msi n injector {pgate kick vss}
     mrn n readydown {ready kick vss}
     mrc n delay {vss ready vss}
+    mlow_down n lowswitch {supply_low supply_ok vss}
+    mlow_clear n lowclear {ready supply_low vss}
 } {
     dict set unit $name [concat $model [set $size] $nets]
 }
 
-# MR1 and MR2 interleaved unit by unit, each unit from node k to node k+1
+# MR1 and MR2 interleaved unit by unit, each unit from node k to node k+1; M4 sits past the
+# far dummy, beside the top of MR2
 set resistors {dr}
 for {set k 0} {$k < 5} {incr k} {
     foreach stack {1 2} top {vr1 vr2} {
@@ -64,26 +74,28 @@ for {set k 0} {$k < 5} {incr k} {
         lappend resistors mr$stack$k
     }
 }
-lappend resistors dr
+lappend resistors dr m4
 
 # M3 (A) with M6 and M5 (B) with M7, bottom line first: each pair's centroid is its single unit's cell
 set centroid {AAABAB ABAABA AA6BAB BAB7BA ABABBB BABABB}
-
-# Groups of rows from the bottom. Rows of a group get one pitch, so that the centroids hold.
 set array [list [split DDDDDDDD ""]]
 foreach line $centroid {lappend array [split D${line}D ""]}
 lappend array [split DDDDDDDD ""]
-set ngroups [list {{dn mb ms1 mb m4 mb ms2 mb dn}} $array [list $resistors] \
-    {{dn m2u m2u m2l m2u m2u m1 m2u m2u m2l m2u m2u dn}} {{msv msd mrn msi mrc}}]
-set pgroups {
-    {{dp mp4 mp2 mp6 mp1 mp4 dp} {dp mp4 mp1 mp7 mp2 mp4 dp}}
-    {{mrp msu4 msu3 msu2 msu1}}
-}
-set ports {vss vdd vcore ibias ready}
+
+# Rows beside the array, from the bottom, and the pMOS rows
+set sinks {dn mb ms1 mb mlow_sink mb ms2 mb msd dn}
+set mirror_n {{dn m2u m2l m2u m1 m2u m2l m2u dn} {dn m2u m2u m2u m2u dn}}
+set startup_n {msv mrn msi mrc mlow_down mlow_clear}
+set startup_p {mrp msu4 msu3 msu2 msu1 mlow_sense mlow_up}
+set mirror_p {{dp mp4 mp2 mp6 mp1 mp4 dp} {dp mp4 mp1 mp7 mp2 mp4 dp}}
+
+# Buses on metal3: west of the block for the rows beside the array, east of the array for its nets
+set west {pgate ngate m2mid vr1 sense kick ready supply_low supply_ok}
+set east {vcore a b s1 s2}
 
 # Drawing
 set gap 0.5
-set pitch 0.6
+set pitch 0.5
 set half 0.16
 
 proc um {value} {format %.3fum $value}
@@ -104,6 +116,16 @@ proc ring {layer x1 y1 x2 y2 inset width} {
     rect $layer $a [expr {$d - $width}] $c $d
     rect $layer $a $b [expr {$a + $width}] $d
     rect $layer [expr {$c - $width}] $b $c $d
+}
+
+# Vias stacked from a ring's metal1 up to metal3, or metal4, each level with its own pad
+proc tie {x y top} {
+    set layers [expr {$top eq "metal4" ? {metal2 metal3} : {metal2}}]
+    foreach layer $layers {square $layer $x $y 0.6}
+    foreach via {via1 via2 via3} size {0.26 0.28 0.32} layer {metal2 metal3 metal4} {
+        square $via $x $y $size
+        if {$layer eq $top} break
+    }
 }
 
 # Magic can't stack mcon on a tap contact, so the two run side by side
@@ -131,41 +153,56 @@ proc width {names} {
     expr {[lindex [columns $names] end] + [lindex [dict get $::unit $last] 2]}
 }
 
-# {net x y} of the strips and the gates of a row whose channels start at y
-proc terminals {names y} {
+# {net x y} of the strips and the gates of a row whose channels start at x0, base
+proc terminals {names x0 base} {
     set strips {}
     set gates {}
     foreach name $names x [columns $names] {
         lassign [dict get $::unit $name] model w l left gate right
+        set x [expr {$x0 + $x}]
         set pad [expr {$model eq "n" ? 0.16 : 0.205}]
-        lappend strips [list $left [expr {$x - 0.145}] $y] [list $right [expr {$x + $l + 0.145}] $y]
-        lappend gates [list $gate [expr {$x + $l / 2.0}] [expr {$y + $w + $pad + $::half}]]
+        lappend strips [list $left [expr {$x - 0.145}] $base] [list $right [expr {$x + $l + 0.145}] $base]
+        lappend gates [list $gate [expr {$x + $l / 2.0}] [expr {$base + $w + $pad + $::half}]]
     }
     return [list $strips $gates]
 }
 
-# Tracks packed from the left: {net {track x1 x2}}, where a net with a bus starts at it
-proc tracks {terms} {
+# Tracks packed from the left: {net {track x1 x2}}. A net with a bus reaches it, an exit the block's
+# edge. Nets fed only from below take the lowest tracks and nets fed only from above the highest,
+# so that leads from rows on different grids never pass each other.
+proc tracks {below above exits} {
     set span {}
-    foreach term $terms {
-        lassign $term net x
-        set low $x
-        set high $x
-        if {[dict exists $span $net]} {
-            lassign [dict get $span $net] low high
-        } elseif {[dict exists $::bus $net]} {
-            set low [dict get $::bus $net]
+    set side {}
+    foreach terms [list $below $above] weight {1 2} {
+        foreach term $terms {
+            lassign $term net x
+            set low $x
+            set high $x
+            if {[dict exists $span $net]} {
+                lassign [dict get $span $net] low high
+            } elseif {[dict exists $::bus $net]} {
+                set low [dict get $::bus $net]
+                set high $low
+            }
+            if {$net in $exits} {set high $::edge}
+            dict set span $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+            dict set side $net [expr {[dict exists $side $net] ? [dict get $side $net] | $weight : $weight}]
         }
-        dict set span $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
     }
-    set ends {}
     set result {}
-    foreach {net edges} [lsort -stride 2 -real -index {1 0} $span] {
-        lassign $edges low high
-        set track 0
-        while {$track < [llength $ends] && [lindex $ends $track] > $low - 0.6} {incr track}
-        if {$track == [llength $ends]} {lappend ends $high} else {lset ends $track $high}
-        dict set result $net [list $track [expr {$low - 0.3}] [expr {$high + 0.3}]]
+    set used 0
+    foreach group {1 3 2} {
+        set ends {}
+        foreach {net edges} [lsort -stride 2 -real -index {1 0} $span] {
+            if {[dict get $side $net] != $group} continue
+            lassign $edges low high
+            set track 0
+            while {$track < [llength $ends] && [lindex $ends $track] > $low - 0.9} {incr track}
+            if {$track == [llength $ends]} {lappend ends $high} else {lset ends $track $high}
+            dict set result $net [list [expr {$used + $track}] [expr {$low - 0.3}] \
+                [expr {$net in $exits ? $::edge : $high + 0.3}]]
+        }
+        incr used [llength $ends]
     }
     return $result
 }
@@ -176,137 +213,196 @@ proc count {assignment} {
     return $most
 }
 
-# One channel: a metal2 track per net at y0 + step * track, metal1 down or up from each terminal
-proc channel {terms assignment y0 step} {
+proc wired {terms} {lsearch -all -inline -not -index 0 $terms $::supply}
+
+# One channel: a metal2 track per net from the first at y0, metal1 down or up from each terminal.
+# The supply goes on locali straight to the tap at ytap instead, which keeps it out of the tracks.
+# A terminal marked m3 comes down on metal3 to a via2.
+proc channel {terms assignment y0 ytap exits} {
+    set leads {}
+    foreach term $terms {
+        lassign $term net x from kind
+        if {$net eq $::supply} {
+            rect locali [expr {$x - 0.085}] [expr {min($from, $ytap) - 0.1}] \
+                [expr {$x + 0.085}] [expr {max($from, $ytap) + 0.1}]
+            continue
+        }
+        set y [expr {$y0 + $::pitch * [lindex [dict get $assignment $net] 0]}]
+        if {$kind eq "m3"} {
+            rect metal3 [expr {$x - 0.2}] [expr {min($y, $from) - 0.2}] [expr {$x + 0.2}] [expr {max($y, $from) + 0.2}]
+            square via2 $x $y 0.28
+            continue
+        }
+        set low [expr {min($y, $from)}]
+        set high [expr {max($y, $from)}]
+        rect metal1 [expr {$x - $::half}] [expr {$low - $::half}] [expr {$x + $::half}] [expr {$high + $::half}]
+        square via1 $x $y 0.26
+        foreach lead $leads {
+            lassign $lead other xo lowo higho
+            if {$other ne $net && abs($x - $xo) < 0.46 && $low < $higho + 0.46 && $lowo < $high + 0.46} {
+                error "refcore: the leads of $net and $other meet at x $x"
+            }
+        }
+        lappend leads [list $net $x $low $high]
+    }
     foreach {net place} $assignment {
         lassign $place track x1 x2
-        set y [expr {$y0 + $step * $track}]
+        set y [expr {$y0 + $::pitch * $track}]
         rect metal2 $x1 [expr {$y - $::half}] $x2 [expr {$y + $::half}]
-        foreach term $terms {
-            lassign $term name x from
-            if {$name ne $net} continue
-            rect metal1 [expr {$x - $::half}] [expr {min($y, $from) - $::half}] \
-                [expr {$x + $::half}] [expr {max($y, $from) + $::half}]
-            square via1 $x $y 0.26
-        }
-        if {[dict exists $::taps $net]} {square via1 [dict get $::taps $net] $y 0.26}
         if {[dict exists $::bus $net]} {
             square via2 [dict get $::bus $net] $y 0.28
             dict lappend ::reach $net $y
         }
+        if {$net in $exits} {
+            box [um [expr {$::edge - 0.5}]] [um [expr {$y - $::half}]] [um $::edge] [um [expr {$y + $::half}]]
+            label $net e metal2
+            port make
+        }
     }
 }
 
-# A group of rows with their channels from y up, a tap strip below every row but a region's first; returns the top
-proc rows {group y diff contact} {
-    set under 0
-    set over 0
-    set tall 0
-    foreach names $group {
-        lassign [terminals $names 0] strips gates
-        set under [expr {max($under, [count [tracks $strips]])}]
-        set over [expr {max($over, [count [tracks $gates]])}]
-        foreach name $names {set tall [expr {max($tall, [lindex [dict get $::unit $name] 1])}]}
+# Tap strip across a channel, tied to the ring at the ends that reach it
+proc strip {x1 x2 y} {
+    rect $::diff $x1 $y $x2 [expr {$y + 0.6}]
+    rect locali $x1 $y $x2 [expr {$y + 0.6}]
+    rect $::contact [expr {max($x1 + 0.3, -1.2)}] [expr {$y + 0.215}] \
+        [expr {min($x2 - 0.3, $::right - 1.2)}] [expr {$y + 0.385}]
+}
+
+# Rows side by side on one base, over one channel that takes their strips and the gates of the
+# rows below. floor is the top of what lies under the channel and tap the extent of its tap strip,
+# or {} where a ring's side is the tap. Returns the base, then each row's top and gates.
+# With no rows it draws a region's last channel and returns where the ring begins.
+proc level {pieces below floor tap {exits {}} {least 0}} {
+    set strips {}
+    foreach {x names} $pieces {lappend strips {*}[lindex [terminals $names $x 0] 0]}
+    set assignment [tracks [wired $below] [wired $strips] $exits]
+    set count [expr {max([count $assignment], $least)}]
+    set y0 [expr {$floor + ([llength $below] ? 0.8 : 0.7)}]
+    set last [expr {$y0 + ($count - 1) * $::pitch}]
+    if {![llength $pieces]} {
+        set ceiling [expr {max($last + 0.7, $floor + 1.2)}]
+        channel $below $assignment $y0 $ceiling $exits
+        return $ceiling
     }
-    foreach names $group {
-        if {$::strip} {
-            rect $diff -2.4 [expr {$y - 1.3}] $::right [expr {$y - 0.7}]
-            rect locali -2.4 [expr {$y - 1.3}] $::right [expr {$y - 0.7}]
-            rect $contact -1.2 [expr {$y - 1.085}] [expr {$::right - 1.2}] [expr {$y - 0.915}]
-        }
-        set ::strip 1
-        lassign [terminals $names 0] strips gates
-        set below [tracks $strips]
-        set above [tracks $gates]
-        set base [expr {$y + 0.5 + ($under - 1) * $::pitch + 0.7}]
-        lappend ::bases $base
+    set base [expr {max($last + 0.5, $floor + ([llength $tap] ? 1.7 : 0.9))}]
+    set result [list $base]
+    set strips {}
+    foreach {x0 names} $pieces {
+        set top $base
         foreach name $names x [columns $names] {
             lassign [dict get $::unit $name] model w l
+            set x [expr {$x0 + $x}]
             # the generator takes the cell's corner, which lies this far from the channel's
             lassign [expr {$model eq "n" ? {0.29 0.13} : {0.47 0.31}}] dx dy
             box [um [expr {$x - $dx}]] [um [expr {$base - $dy}]] [um [expr {$x - $dx}]] [um [expr {$base - $dy}]]
-            magic::gencell sky130::sky130_fd_pr__${model}fet_01v8 x[incr ::serial] w $w l $l nf 1 m 1 \
-                guard 0 topc 1 botc 0 full_metal 1
+            magic::gencell sky130::sky130_fd_pr__[dict get $::generator $model] x[incr ::serial] \
+                w $w l $l nf 1 m 1 guard 0 topc 1 botc 0 full_metal 1
+            set top [expr {max($top, $base + $w)}]
         }
-        lassign [terminals $names $base] strips gates
-        channel $strips $below [expr {$base - 0.7}] -$::pitch
-        channel $gates $above [expr {$base + $tall + 0.9}] $::pitch
-        set y [expr {$base + $tall + 0.9 + $over * $::pitch + 1.2}]
+        lassign [terminals $names $x0 $base] s g
+        lappend strips {*}$s
+        lappend result $top $g
     }
-    return $y
+    if {[llength $tap]} {
+        strip {*}$tap [expr {$base - 1.05}]
+        set ytap [expr {$base - 0.75}]
+    } else {
+        set ytap [expr {$floor - 0.1}]
+    }
+    channel [concat $below $strips] $assignment $y0 $ytap $exits
+    return $result
 }
 
-# Buses: the ports, then every net that more than one channel uses
-set seen {}
-foreach names [concat {*}$ngroups {*}$pgroups] {
-    foreach side [terminals $names 0] {
-        foreach net [lsort -unique [lmap term $side {lindex $term 0}]] {dict incr seen $net}
-    }
-}
+# Places across: the rows beside the array from x 0, the array east of them, the east buses past it
+set beside [tcl::mathfunc::max {*}[lmap names [list $sinks {*}$mirror_n] {width $names}]]
+set xarray [expr {$beside + 0.58 + 1.5}]
+set xeast [expr {max($xarray + [width [lindex $array 0]], [width $resistors]) + 1.5}]
 set bus {}
-foreach net [concat $ports [lsort [dict keys $seen]]] {
-    if {[dict exists $bus $net] || ([lsearch $ports $net] < 0 && [dict get $seen $net] < 2)} continue
-    dict set bus $net [expr {-3.6 - [dict size $bus]}]
-}
+foreach net $west {dict set bus $net [expr {-2.0 - 0.8 * [dict size $bus]}]}
+foreach net $east k [lsearch -all $east *] {dict set bus $net [expr {$xeast + 0.8 * $k}]}
+set right [expr {$xeast + 0.8 * [llength $east] + 0.5}]
+set edge [expr {$right + 0.4}]
+set westend [expr {$beside + 0.79}]
+set eastbegin [expr {$xarray - 0.79}]
 set reach {}
-set bases {}
 set serial 0
 
-# nMOS in one p-tap ring, tied to vss where the vss tracks cross it
-set right [expr {[tcl::mathfunc::max {*}[lmap names [concat {*}$ngroups {*}$pgroups] {width $names}]] + 2.4}]
-set taps [dict create vss -1.765]
-set strip 0
-set top 1.5
-foreach group $ngroups {set top [rows $group $top psd psc]}
-set top [expr {$top - 0.4}]
-tapring psd psc -2.4 0 $right [expr {$top + 0.9}]
+# nMOS in one p-tap ring: the resistor row, then the sinks and the mirror rows beside the array,
+# then the start-up row and the kick capacitor
+set supply vss
+set diff psd
+set contact psc
+lassign [level [list 0 $resistors] {} 0.9 {}] base top gates
+lassign [level [list 0 $sinks $xarray [lindex $array 0]] $gates $top [list -2.4 $right] ibias] \
+    base west_top west_gates east_top east_gates
+foreach names $mirror_n {
+    lassign [level [list 0 $names] $west_gates $west_top [list -2.4 $westend]] base west_top west_gates
+}
+lassign [level [list 0 $startup_n] $west_gates $west_top [list -2.4 $westend]] base west_top west_gates
 
-# Kick capacitor beside the start-up row: top plate to vdd and bottom plate to kick, both on metal4
-set x [expr {[width {msv msd mrn msi mrc}] + 2.0}]
-set y [expr {[lindex $bases end] - 0.2}]
-box [um $x] [um $y] [um $x] [um $y]
+# Kick capacitor beside the start-up row: bottom plate up on metal3 to the kick track above,
+# top plate up on metal4 to the n-tap ring (vdd)
+set xkick [expr {[width $startup_n] + 2.0}]
+set ykick $base
+box [um $xkick] [um $ykick] [um $xkick] [um $ykick]
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 ck w [lindex $kick 0] l [lindex $kick 1]
-set vdd [dict get $bus vdd]
-set side [lindex $kick 0]
-set middle [expr {$side / 2.0}]
-rect metal4 [expr {$vdd - 0.2}] [expr {$y + $middle - 0.2}] [expr {$x + $middle}] [expr {$y + $middle + 0.2}]
-square via3 $vdd [expr {$y + $middle}] 0.32
-rect metal4 [expr {$x + $side + 1.36}] [expr {$y + $side}] [expr {$x + $side + 1.84}] [expr {$y + $side + 1.5}]
-rect metal4 [expr {[dict get $bus kick] - 0.2}] [expr {$y + $side + 1.1}] [expr {$x + $side + 1.84}] [expr {$y + $side + 1.5}]
-square via3 [dict get $bus kick] [expr {$y + $side + 1.3}] 0.32
-dict lappend reach vdd [expr {$y + $middle}]
-dict lappend reach kick [expr {$y + $side + 1.3}]
+set side [expr {[lindex $kick 1] + 0.4}]
+set west_top [expr {max($west_top, $ykick + $side)}]
+lappend west_gates [list kick [expr {$xkick + $side + 1.2}] [expr {$ykick + $side - 0.2}] m3]
 
-# pMOS in one n-well with its n-tap ring, tied to vdd
-set well [expr {$top + 2.4}]
-set taps [dict create vdd -1.765]
-set strip 0
-set top [expr {$well + 1.9}]
-foreach group $pgroups {set top [rows $group $top nsd nsc]}
-set top [expr {$top - 0.4}]
-tapring nsd nsc -2.4 [expr {$well + 0.4}] $right [expr {$top + 0.9}]
-rect nwell -2.8 $well [expr {$right + 0.4}] [expr {$top + 1.3}]
+# The array: every channel inside it gets the same tracks, so that its rows keep one pitch
+set least 0
+foreach lower [lrange $array 0 end-1] upper [lrange $array 1 end] {
+    set gates [wired [lindex [terminals $lower $xarray 0] 1]]
+    set strips [wired [lindex [terminals $upper $xarray 0] 0]]
+    set least [expr {max($least, [count [tracks $gates $strips {}]])}]
+}
+foreach names [lrange $array 1 end] {
+    lassign [level [list $xarray $names] $east_gates $east_top [list $eastbegin $right] {} $least] \
+        base east_top east_gates
+}
+set ceiling [level {} [concat $west_gates $east_gates] [expr {max($west_top, $east_top)}] {} {vcore ready}]
+tapring psd psc -2.4 0 $right [expr {$ceiling + 0.9}]
 
-# Buses on metal3, each port's out to the nearer edge of the block
-set bottom -1.5
-set ceiling [expr {$top + 1.3}]
+# pMOS in one n-well with its n-tap ring: the start-up row, then the mirror
+set supply vdd
+set diff nsd
+set contact nsc
+set well [expr {$ceiling + 0.9 + 1.5}]
+lassign [level [list 0 $startup_p] {} [expr {$well + 1.3}] {}] base top gates
+foreach names $mirror_p {
+    lassign [level [list 0 $names] $gates $top [list -2.4 $right]] base top gates
+}
+set ceiling [level {} $gates $top {}]
+tapring nsd nsc -2.4 [expr {$well + 0.4}] $right [expr {$ceiling + 0.9}]
+rect nwell -2.8 $well $edge [expr {$ceiling + 1.3}]
+
+set xtie [expr {$xkick + $side / 2.0}]
+set ytie [expr {$well + 0.4 + 0.635}]
+rect metal4 [expr {$xtie - 0.4}] [expr {$ykick + $side - 1.0}] [expr {$xtie + 0.4}] [expr {$ytie + 0.4}]
+tie $xtie $ytie metal4
+
+# Buses
 foreach {net x} $bus {
-    set low [expr {[tcl::mathfunc::min {*}[dict get $reach $net]] - 0.3}]
-    set high [expr {[tcl::mathfunc::max {*}[dict get $reach $net]] + 0.3}]
-    if {[lsearch $ports $net] >= 0} {
-        if {$low - $bottom < $ceiling - $high} {set low $bottom} else {set high $ceiling}
-        set end [expr {$low == $bottom ? $bottom : $ceiling - 0.4}]
-    }
-    rect metal3 [expr {$x - 0.2}] $low [expr {$x + 0.2}] $high
-    if {[lsearch $ports $net] >= 0} {
-        box [um [expr {$x - 0.2}]] [um $end] [um [expr {$x + 0.2}]] [um [expr {$end + 0.4}]]
-        label $net c metal3
-        port make
-    }
+    set ys [dict get $reach $net]
+    rect metal3 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] \
+        [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
 }
 
-set left [expr {[tcl::mathfunc::min {*}[dict values $bus]] - 0.2}]
-puts [format "refcore: %d devices, %.1f um by %.1f um" [expr {$serial + 1}] \
-    [expr {$right + 0.4 - $left}] [expr {$ceiling - $bottom}]]
+# vss along the bottom and vdd along the top, on metal3 over the rings' sides
+proc strap {net y1 y2 yvia} {
+    rect metal3 -2.4 $y1 $::right $y2
+    for {set x -1.5} {$x < $::right - 1.0} {set x [expr {$x + 10.0}]} {tie $x $yvia metal3}
+    box [um -2.4] [um $y1] [um $::right] [um $y2]
+    label $net c metal3
+    port make
+}
+set height [expr {$ceiling + 1.3}]
+strap vss 0 0.9 0.635
+strap vdd $ceiling $height [expr {$ceiling + 0.265}]
+
+set left [expr {[tcl::mathfunc::min {*}[dict values $bus]] - 0.3}]
+puts [format "refcore: %d devices, %.1f um by %.1f um" [expr {$serial + 1}] [expr {$edge - $left}] $height]
 gds write $out/refcore.gds
 quit -noprompt
