@@ -44,6 +44,7 @@ set delay {10 10}
 set kick {14 14}
 set lowsense {0.42 8}
 set lowswitch {0.42 2}
+set lowdown {0.42 8}
 set lowclear {1 1}
 foreach {name model size nets} {
     msu1 p pullup {pull1 vcore vdd}
@@ -58,7 +59,7 @@ foreach {name model size nets} {
     msi n injector {pgate kick vss}
     mrn n readydown {ready kick vss}
     mrc n delay {vss ready vss}
-    mlow_down n lowswitch {supply_low supply_ok vss}
+    mlow_down n lowdown {supply_low supply_ok vss}
     mlow_clear n lowclear {ready supply_low vss}
 } {
     dict set unit $name [concat $model [set $size] $nets]
@@ -83,10 +84,10 @@ foreach line $centroid {lappend array [split D${line}D ""]}
 lappend array [split DDDDDDDD ""]
 
 # Rows beside the array, from the bottom, and the pMOS rows
-set sinks {dn mb ms1 mb mlow_sink mb ms2 mb msd dn}
+set sinks {dn mb ms1 mb mb ms2 mb msd dn}
 set mirror_n {{dn m2u m2l m2u m1 m2u m2l m2u dn} {dn m2u m2u m2u m2u dn}}
-set startup_n {msv mrn msi mrc mlow_down mlow_clear}
-set startup_p {mrp msu4 msu3 msu2 msu1 mlow_sense mlow_up}
+set startup_n {mlow_sink mlow_down mlow_clear msv mrn msi mrc}
+set startup_p {mlow_sense mlow_up mrp msu4 msu3 msu2 msu1}
 set mirror_p {{dp mp4 mp2 mp6 mp1 mp4 dp} {dp mp4 mp1 mp7 mp2 mp4 dp}}
 
 # Buses on metal3: west of the block for the rows beside the array, east of the array for its nets

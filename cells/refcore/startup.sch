@@ -101,13 +101,14 @@ C {lab_pin.sym} 1720 -330 0 1 {name=ls9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1680 -300 0 0 {name=ls10 sig_type=std_logic lab=supply_ok}
 C {lab_pin.sym} 1720 -270 0 1 {name=ls11 sig_type=std_logic lab=supply_low}
 C {lab_pin.sym} 1720 -300 0 1 {name=ls12 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -150 0 0 {name=Mlow_down L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -150 0 0 {name=Mlow_down L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 -180 0 1 {name=ls13 sig_type=std_logic lab=supply_low}
 C {lab_pin.sym} 1680 -150 0 0 {name=ls14 sig_type=std_logic lab=supply_ok}
 C {lab_pin.sym} 1720 -120 0 1 {name=ls15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1720 -150 0 1 {name=ls16 sig_type=std_logic lab=vss}
-T {lvt pull-up, so that the inverter still
-switches in a dip to 0.9 V} 1760 -360 0 0 0.2 0.2 {}
+T {lvt pull-up over a long pull-down, so that the inverter
+switches as soon as supply_ok falls a threshold below vdd,
+also in a dip to 0.9 V} 1760 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 50 0 0 {name=Mlow_clear L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 20 0 1 {name=ls17 sig_type=std_logic lab=ready}
 C {lab_pin.sym} 1680 50 0 0 {name=ls18 sig_type=std_logic lab=supply_low}
