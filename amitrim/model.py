@@ -259,17 +259,17 @@ def make_model(corners, log=print):
     commit, dirty = spice.checkout(paths=("cells", "model", "layout", "benches", "amitrim"))
     source = f"commit {commit or 'unknown'}" + (" with uncommitted changes" if dirty else "")
 
-    # a missing extracted core stops the command before any corner runs
+    # a missing extracted block stops the command before any corner runs
     spice.netlist(extracted=True)
     CARDS.mkdir(parents=True, exist_ok=True)
     for name in corners:
         process, passive = CORNERS[name]
         folder = ROOT / "build/model" / name
         header, cells = spice.corner_files(folder, process, passive, 27, VNOM)
-        log(f"{name}: {process}, {passive} resistors and capacitors, 27 C, {VNOM} V, extracted core")
+        log(f"{name}: {process}, {passive} resistors and capacitors, 27 C, {VNOM} V, extracted blocks")
         result, transistors, at_code, own = compare(folder, header, cells, log=lambda line: log(f"  {line}"))
         title = (f"amitrimref model at {name} ({process}, {passive} passives), fitted by 'make model' "
-                 f"(amitrim/model.py) from block simulations with the extracted core, {source}; generated file")
+                 f"(amitrim/model.py) from block simulations of the extracted blocks, {source}; generated file")
         (CARDS / f"{name}.spice").write_text(result.card(title=title))
         log(f"  wrote {(CARDS / f'{name}.spice').relative_to(ROOT)}")
 

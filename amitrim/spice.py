@@ -106,7 +106,7 @@ def checkout(folder=ROOT, paths=(), untracked=True):
 
 
 def corner_files(folder, process, passive, temp, vdd, seed=None):
-    """A run folder with the corner's header and the blocks with the extracted core, as signoff hands them over."""
+    """A run folder with the corner's header and the extracted blocks, as signoff hands them over."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header(process, temp, vdd, seed=seed, passive=passive))

@@ -5,9 +5,8 @@ from pathlib import Path
 from . import trim
 from .spice import ROOT, Session, SpiceError
 
-TOP = ROOT / "cells/amitrimref.spice"
+MACRO = ROOT / "benches/macro.inc"
 CODES = ROOT / "benches/codes.inc"
-NODESET = ROOT / "benches/ladder_nodeset.inc"
 REGULATION = 0.05
 
 
@@ -16,12 +15,10 @@ def deck(header, netlist):
     return f"""* amitrimref production trim
 .include {header}
 .include {netlist}
-.include {TOP}
+.include {MACRO}
 .param code=16
 
 vsup vdd 0 {{vdd}}
-xdut vdd 0 vref t0 t1 t2 t3 t4 amitrimref
-.include {NODESET}
 cload vref 0 20p
 .include {CODES}
 .end

@@ -447,7 +447,7 @@ at most 100 ppm/C on each mismatch sample.
 
 ## Against the transistors
 
-The production trim was also run on the whole transistor macro, with the extracted core, at the same {seeds}
+The production trim was also run on the whole transistor macro, with the extracted blocks, at the same {seeds}
 seeds. These are the samples of the sign-off's mismatch rows. Sigma is the sample standard deviation against the
 mean, at code 16, 27 C and 1.8 V.
 

@@ -1,10 +1,8 @@
 * openpins: output and supply current with every code pin open
-.include cells/amitrimref.spice
+.include benches/macro.inc
 .param code=16
 .param rpin=10k
 
-xdut vdd 0 vref t0 t1 t2 t3 t4 amitrimref
-.include benches/ladder_nodeset.inc
 cload vref 0 20p
 vsup vdd 0 {vdd}
 

@@ -1,12 +1,12 @@
-"""Picture of the built core for the docs: $PYTHON_EXE layout/render.py [GDS] [PNG]"""
+"""Picture of the built macro for the docs: $PYTHON_EXE layout/render.py [GDS] [PNG]"""
 import os
 import sys
 
 import klayout.db as db
 import klayout.lay as lay
 
-gds = sys.argv[1] if len(sys.argv) > 1 else "build/layout/refcore.gds"
-png = sys.argv[2] if len(sys.argv) > 2 else "doc/refcore_layout.png"
+gds = sys.argv[1] if len(sys.argv) > 1 else "build/layout/amitrimref.gds"
+png = sys.argv[2] if len(sys.argv) > 2 else "doc/amitrimref_layout.png"
 if not os.path.isfile(gds):
     sys.exit(f"{gds} is missing, run 'make layout' first")
 

@@ -1,3 +1,4 @@
+import json
 import shutil
 
 import numpy as np
@@ -83,9 +84,23 @@ def test_run_rows_are_paired_with_their_values():
     assert [name for _, name, _ in run.rows] == ["vout_trimmed", None, "phase_margin"]
     assert run.extracted and run.verdict == "OPEN"
     table = datasheet.electrical_table(run)
-    assert "| tt, slow, fast, 27 C, 1.8 V | 0.99738 | 1.0003 | 1.0022 | 0.99 to 1.01 | V | extracted core |" in table
+    assert "| tt, slow, fast, 27 C, 1.8 V | 0.99738 | 1.0003 | 1.0022 | 0.99 to 1.01 | V | extracted |" in table
     assert "| tt, slow, fast, load 0 and 5 uA | 77.785 | 81.367 and 115.28 | 115.33 | at least 45 |" in table
     assert datasheet.unmet(run) == ["Verilog-A model against the transistors, trimmed output at 27 C (not measured)"]
+
+
+def test_a_block_left_as_schematic_is_not_called_extracted(monkeypatch):
+    real = json.loads
+
+    def buffer_from_sheet(text):
+        report = real(text)
+        report["checks"]["spec"]["notes"] = ["buffer: simulated from the SPICE netlist, with no layout extracted"]
+        return report
+
+    monkeypatch.setattr(datasheet.json, "loads", buffer_from_sheet)
+    run = datasheet.read_run(CASES / "datasheet_run")
+    assert not run.extracted
+    assert "| V | schematic |" in datasheet.electrical_table(run)
 
 
 def test_missing_values_file_names_the_command():

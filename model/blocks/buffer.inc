@@ -7,7 +7,8 @@ ibias ibias 0 80n
 xbuf vdd 0 inp fb vref ibias vdd buffer
 xladder vdd 0 vref fb t0 t1 t2 t3 t4 ibias ladder
 .include benches/ladder_nodeset_blocks.inc
-cwire_fb fb 0 5f
+.include benches/wires.inc
+cwire_fb fb 0 {wire_fb}
 cload vref 0 20p
 iload vref 0 0
 .include benches/codes.inc
