@@ -18,8 +18,10 @@ view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/kl
 view.max_hier()
 view.zoom_fit()
 
-box = view.box()
+# the picture takes the cell's own proportions, with a small margin
+bbox = view.cellview(0).layout().top_cell().dbbox()
+frame = bbox.enlarged(0.02 * bbox.width(), 0.02 * bbox.width())
 width = 800
-height = round(width * box.height() / box.width())
-view.save_image_with_options(png, width, height, 0, 0, 0, db.DBox(), False)
+height = round(width * frame.height() / frame.width())
+view.save_image_with_options(png, width, height, 0, 0, 0, frame, False)
 print(f"{png}: {width} x {height}, {os.path.getsize(png) // 1024} kB")
