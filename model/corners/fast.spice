@@ -1,45 +1,45 @@
-* amitrimref model at fast (ff, low passives), fitted by 'make model' (amitrim/model.py) from block simulations with the extracted core, commit 7176431; generated file
+* amitrimref model at fast (ff, low passives), fitted by 'make model' (amitrim/model.py) from block simulations of the extracted blocks, commit bc778a4; generated file
 .model amitrimref_fit amitrimref
-+ vth0=0.732586872
-+ slope=1.43540553e-06
-+ curvature=4.04121066e-07
-+ line=0.00453422046
++ vth0=0.732275717
++ slope=-7.55059782e-06
++ curvature=3.95929338e-07
++ line=0.00454776221
 + tnom=300.15
 + vnom=1.8
-+ gain0=1.18642911
-+ gain1=1.19499757
-+ gain2=1.203692
-+ gain3=1.21251252
-+ gain4=1.2214663
-+ gain5=1.23055022
-+ gain6=1.23977197
-+ gain7=1.24913125
-+ gain8=1.25863869
-+ gain9=1.26828618
-+ gain10=1.27808484
-+ gain11=1.28803394
-+ gain12=1.29814389
-+ gain13=1.30840905
-+ gain14=1.31884047
-+ gain15=1.32810299
-+ gain16=1.33750792
-+ gain17=1.34703561
-+ gain18=1.35670309
-+ gain19=1.36650727
-+ gain20=1.37646086
-+ gain21=1.38655385
-+ gain22=1.39679955
-+ gain23=1.40719424
-+ gain24=1.41775646
-+ gain25=1.42846681
-+ gain26=1.4393444
-+ gain27=1.45038479
-+ gain28=1.46160484
-+ gain29=1.4729909
-+ gain30=1.48456058
-+ gain31=1.49630873
-+ offset=0.000677225869
-+ loop_gain=3381.29749
-+ rout=1374343.2
-+ iq=1.11536416e-06
-+ iq_line=6.32002256e-08
++ gain0=1.1864108
++ gain1=1.19498434
++ gain2=1.20368398
++ gain3=1.21250989
++ gain4=1.22146918
++ gain5=1.23055882
++ gain6=1.23978643
++ gain7=1.24915178
++ gain8=1.25866543
++ gain9=1.26831936
++ gain10=1.27812462
++ gain11=1.28808055
++ gain12=1.29819752
++ gain13=1.30846995
++ gain14=1.31890883
++ gain15=1.32817997
++ gain16=1.33759375
++ gain17=1.34713056
++ gain18=1.35680739
++ gain19=1.3666212
++ gain20=1.37658467
++ gain21=1.38668784
++ gain22=1.39694398
++ gain23=1.40734945
++ gain24=1.41792273
++ gain25=1.42864448
++ gain26=1.43953376
++ gain27=1.45058621
++ gain28=1.46181866
++ gain29=1.4732175
++ gain30=1.48480031
++ gain31=1.49656201
++ offset=0.00068552727
++ loop_gain=3312.58382
++ rout=1367261.22
++ iq=7.05974179e-07
++ iq_line=6.73171291e-08
