@@ -240,6 +240,113 @@ beside it. Figures are from the sign-off run quoted in the README unless a deck 
        netlisted core. Every bench and the core's LVS run on those netlists.
      - fixed
 
+Review of the completed specification
+-------------------------------------
+
+With every row of the specification met on the extracted core, the macro was simulated as an
+integrator would use it (short and long supply dips at seven corners and crossings, supply steps,
+supply rejection, noise and the tester files), and the plan gained the drawn buffer, ladder and
+top, a power-down mode with a vref_ok flag, and rows on dips, supply rejection and noise. A fresh
+reviewer read that plan with the requirements and the landed circuit. The numbers below are the
+review's own, so 17 and 18 here are not the entries of the same numbers above. Findings 18, 19,
+21, 22, 23 and 26 belong to the power-down, supply-rejection and noise work, which is not built
+yet, and stay open; signoff/pending lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 24 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 17
+     - tt: a 5 us dip of the supply to 0.9 V (2 us edges) brought vref back at 1.089 times its
+       trimmed level, and the brownout bench's 50 us dips peaked at up to 1.063 (fast, 0.8 V)
+       ungated. The core runs on through such a dip while the buffer drops out, and the returning
+       supply finds its output pMOS wide open.
+     - high
+     - A supply-low sense in the start-up (an lvt pfet from vdd with its gate at vcore against a
+       copy of IP, then an inverter) clears ready during the dip itself, so the buffer is held
+       through every dip deep enough for it to drop out. It trips near 1.43 V at slow, 1.28 V at
+       tt and 1.11 V at fast. A dip above that level leaves core and buffer running, and its return
+       is a supply step that peaks at 1.03 at most. The sense's gate is small and its node is
+       wired short, since vcore and the node's 70 fF of first wiring carried the supply's edges.
+     - brownout bench: 50 us dips to 0 V to 1.4 V, 5 us dips to 0.3, 0.9, 1.2 and 1.4 V and
+       three forced states; row brownout_peak at most 1.05 at every corner, brownout_recovery
+       kept. FULLRUN_PEAK
+     - fixed
+   * - 18
+     - tt: supply rejection 44 dB at 10 Hz, 30 dB at 1 kHz and 17 dB at its worst near 14 kHz
+       (15.4 dB at fast); vref follows the ripple on vcore.
+     - medium
+     - A low-pass between vcore and the buffer, bypassed during start-up; vcore's wiring kept off
+       vdd. Rows psrr_10hz and psrr_worst.
+     - supply-rejection and noise deck, not built yet
+     - open
+   * - 19
+     - Noise is not reported, and the kit's res_xhigh_po is noiseless in ngspice.
+     - low
+     - The noise deck adds the ladder's thermal noise; the datasheet reports both bands.
+     - the same deck, not built yet
+     - open
+   * - 20
+     - Only the core was drawn, and half of its 24,847 um2 was empty; the buffer, the ladder and
+       the top had no layout and the macro no abstract.
+     - medium
+     - layout/buffer.tcl, layout/ladder.tcl and layout/amitrimref.tcl draw the rest, Magic writes
+       the macro's LEF, and layout/refcore.tcl packs the core into COREAREA um2.
+     - signoff/buffer.toml, ladder.toml and macro.toml, each with a row and a planted layout
+       fault; refcore's area figure. FULLRUN_DRAWN
+     - fixed
+   * - 21
+     - A vref_ok taken from ready cannot mean vref within 1% (load and supply steps leave the core
+       running; a dip left ready high).
+     - high
+     - vref_ok as a power-good flag, a delay after ready, cleared by en or by the supply-low sense.
+       The sense is built and clears ready during a dip; the flag is not built yet.
+     - startup, brownout and loadstep decks, not built yet
+     - open
+   * - 22
+     - Power-down that disables the start-up leaves ready high and the core unable to restart.
+     - high
+     - kick held high and the injection stopped in power-down; the vref pull-down on the complement
+       of ready.
+     - en cases by transient, not built yet
+     - open
+   * - 23
+     - Open code pins draw crowbar current in power-down.
+     - medium
+     - NAND2 of each pin and en.
+     - power-down leakage with the pins open, not built yet
+     - open
+   * - 24
+     - The top kept ideal wire capacitors, which LVS refuses, and a macro deck that includes the
+       top defines it twice.
+     - medium
+     - cells/amitrimref.spice holds instances only. The wire capacitance of the top's extraction
+       goes into benches/wires.inc, which every macro deck reads through benches/macro.inc, and
+       the macro row's deck (benches/macro_idd.sp) instantiates the extracted top alone.
+     - signoff/macro.toml: DRC, LVS, extraction, the abstract and its row FULLRUN_MACRO
+     - fixed
+   * - 25
+     - CI time was planned from a stale figure, and the extracted ladder lost its tap nodesets.
+     - medium
+     - The string sits at the ladder's own level and the nodesets are deck includes on names that
+       survive the extraction. Refused operating points over trim, drift, line and idd at tt, slow
+       and fast fell from 27 to 10 (buffer and ladder extracted, schematic core, at 6a16ce3).
+     - FULLRUN_TIME
+     - fixed
+   * - 26
+     - The model's supply current is wrong at fast (iq 1.115 uA against 0.695 uA of the
+       transistors), since the fit's buffer deck settles in a state that the macro does not.
+     - medium
+     - The fit's block decks reach the macro's own state; a row on the model's supply current.
+     - model bench, not built yet
+     - open
+
 Changes since the plan
 ----------------------
 
@@ -257,3 +364,8 @@ These changes were made during the first design and are covered by the same benc
   units, since the kit's behavioural resistor sets the operating point time of the macro.
 * Every operating point in the benches is checked for a running core and a regulating loop, and
   taken again by a transient from zero when it is not (see the design failure log).
+* The trimmed output's curve over temperature had its vertex near 20 C at every corner. M4 at
+  W 2.1 um instead of 2 um lowers the PTAT part of its VGS and moves the vertex to 33 to 35 C, so
+  the box drift fell from 15 to 17 ppm/C to about 9.5 ppm/C. Row drift_centred holds it at 12.
+* Each side of the buffer's input pair is an instance array of two W 2 um units, so that the pair
+  can be drawn as a common centroid.

@@ -85,15 +85,17 @@ The drawn core passes its own configuration (`signoff run signoff/refcore.toml` 
 | Block | Ports | Source |
 |---|---|---|
 | refcore | vdd vss vcore ibias ready | cells/refcore: startup, bmult and tlbias as xschem sheets, refcore.spice above them; drawn by layout/refcore.tcl |
-| buffer | vdd vss inp inn out ibias ready | cells/buffer/buffer.sch |
-| ladder | vdd vss top fb t0 t1 t2 t3 t4 ibias | cells/ladder: tgate, inv and pulls sheets, ladder.spice typed out by ladder_gen.py |
-| amitrimref | vdd vss vref t0 t1 t2 t3 t4 | cells/amitrimref.spice |
+| buffer | vdd vss inp inn out ibias ready | cells/buffer/buffer.sch; drawn by layout/buffer.tcl |
+| ladder | vdd vss top fb t0 t1 t2 t3 t4 ibias | cells/ladder: tgate, inv and pulls sheets, ladder.spice typed out by ladder_gen.py; drawn by layout/ladder.tcl |
+| amitrimref | vdd vss vref t0 t1 t2 t3 t4 | cells/amitrimref.spice, instances only; placed and wired by layout/amitrimref.tcl, which also writes the LEF |
 
 The core runs five branches of IP (about 19 nA at tt and 27 C) and sinks 4 IP from the buffer's bias pin. Every device but the MOS resistors is in weak inversion. MR1 and MR2 are stacks of five equal nfet_01v8 (W 1.2 um, L 10 um) in deep triode with their gates at vcore, in the same model bin as M4. The buffer is a two-stage Miller OTA with an nMOS input pair and a Monticelli class-AB output whose pMOS side is all pfet_01v8_lvt. The ladder steps the output by 0.75% a code, so it spans 11.9% above and 11.3% below the mid-scale code 16. Matched units are xschem instance arrays, so each unit draws its own mismatch.
 
 ### Start-up and brown-out
 
 The zero-current state of the core is stable too, so the start-up injects current into the pMOS mirror gate while a node called kick is high. Kick is released only while two things hold at once: vcore is near its level (an nfet with its gate on vcore, which tracks the core's threshold) and IP really flows (a mirror of M1). Either sense alone misses some state left by a supply dip, where vcore or the mirror gate still holds charge. A pull-up of four long pfets with their gates on vcore fights the two senses, and a 0.4 pF capacitor from vdd makes kick follow a supply ramp and the return from a deep dip. The start-up also drives ready, which is cleared while kick is high and charges from a weak copy of IP into 0.8 pF. Until ready is high the buffer's output pMOS is held off, so vref does not follow the supply up a ramp while ibias is still zero, and the buffer is released only after vcore has settled from the injection.
+
+A supply-low sense clears ready during a dip. An lvt pfet from vdd with its gate at vcore must source a copy of IP, which it can only while vdd stays above vcore plus its VSG, and an inverter behind it pulls ready down once it cannot. It trips near 1.43 V at the slow corner and 0 C, 1.28 V at tt and 1.11 V at fast, so every dip in which the buffer would drop out holds the buffer off, and the returning supply finds its output pMOS closed. Without it a 5 us dip to 0.9 V at tt brought vref back at 1.09 times its trimmed level, since the core ran on while the loop drove the output pMOS fully on. A dip that stays above the sense level leaves core and buffer running, and its return is an ordinary supply step. The sense costs one IP branch (about 20 nA), and its gate is kept small because its channel sits at vdd and would carry every supply edge into vcore.
 
 ### Code pins
 
@@ -150,16 +152,16 @@ make test
 | `make test` | the project's tests, then `signoff run` on every configuration in signoff/ |
 | `make netlist` | xschem netlists of every sheet, into build/netlist |
 | `make ladder` | types out cells/ladder/ladder.spice again |
-| `make layout` | draws the core with Magic into build/layout/refcore.gds |
-| `make pex` | draws the core, runs `signoff run signoff/refcore.toml` (DRC in KLayout and Magic, LVS, extraction and the core's own row), then trims the macro on the extracted core at tt |
+| `make layout` | draws the core, the buffer and the ladder with Magic, then the top that places them, into build/layout (GDS, and build/layout/amitrimref.lef) |
+| `make pex` | draws every block, runs `signoff run` on signoff/refcore.toml, buffer.toml, ladder.toml and macro.toml (DRC in KLayout and Magic, LVS, extraction, the abstract, each block's own row and layout fault), then trims the macro on the extracted blocks at tt |
 | `make crossings` | each block's shortest deck and the trimmed macro at the crossings of the ranges, written to doc/crossings.md |
-| `make extracted` | the drawn core's extracted netlist, as the sign-off simulates it, into build/extracted/refcore.spice |
+| `make extracted` | the drawn blocks' extracted netlists, as the sign-off simulates them, into build/extracted |
 | `make osdi` | compiles model/amitrimref.va with OpenVAF into build/model/amitrimref.osdi |
-| `make model` | fits the model at tt, slow and fast from block simulations with the extracted core, writes model/corners/, and prints each corner's model against the transistor trim |
+| `make model` | fits the model at tt, slow and fast from block simulations of the extracted blocks, writes model/corners/, and prints each corner's model against the transistor trim |
 | `make yield` | the production trim on 4000 model samples a corner, with sigmas from the blocks' own mismatch runs, against the 20 transistor samples of the sign-off; writes doc/yield.md and doc/yield.csv |
 | `make datasheet` | doc/datasheet.md and its plots, from the last whole sign-off run (build/signoff/amitrimref), the recorded yield and curve runs of its own |
 
-Corners for `make sim` and `make trim` are tt, ss, ff, sf and fs; ss takes the kit's high resistor and capacitor corner and ff the low one. `make model` and `make datasheet` need the drawn core, which `make extracted` builds first, and `make yield` takes 22 to 24 minutes on three cores (30 minutes while a CI run shared the machine).
+Corners for `make sim` and `make trim` are tt, ss, ff, sf and fs; ss takes the kit's high resistor and capacitor corner and ff the low one. `make model` and `make datasheet` need the drawn blocks, which `make extracted` builds first, and `make yield` takes 22 to 24 minutes on three cores (30 minutes while a CI run shared the machine).
 
 ## Sign-off
 
@@ -190,8 +192,8 @@ In the same run both planted circuit faults in tests/faults were caught. An extr
 | cells | the circuits |
 | benches | the whole-macro testbenches that signoff runs (benches/command.py runs the trim and the model benches), block decks in benches/blocks, and the datasheet's curve decks in benches/curves |
 | amitrim | the trim search, the tester readings, the ngspice driver behind `make sim` and `make trim`, the model's fit, the yield and the datasheet generator |
-| layout | the Magic script that draws the core, and the KLayout script behind doc/refcore_layout.png |
-| signoff | the sign-off configurations (the macro, and the drawn core), their locked limits and the pending list |
+| layout | the Magic scripts that draw the core, the buffer, the ladder and the top, and the KLayout script behind the layout pictures in doc |
+| signoff | the sign-off configurations (the macro's rows on the extracted blocks, each drawn block, and the drawn macro), their locked limits and the pending list |
 | model | the Verilog-A model, the block decks of its fit, the fitted cards of each corner (generated by `make model`) and an example deck |
 | tests | pytest tests of the trim search, the ladder script, the core's model bins, the model's fit, the yield and the datasheet, with their cases and the planted faults |
-| doc | the datasheet and its plots, the trim yield, the design review, design failures, the crossings and the core's layout (the datasheet, its plots, the yield and the crossings are generated) |
+| doc | the datasheet and its plots, the trim yield, the design review, design failures, the crossings and the layout pictures (the datasheet, its plots, the yield and the crossings are generated) |

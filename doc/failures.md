@@ -30,6 +30,7 @@ Each failure met while designing, with its cause and the fix. Block figures come
 - **A hold device of standard pfet let vref reach 0.6 V during the ramp at ss, 0 C**, because it needs 1.1 V of VSG there. The hold device is pfet_01v8_lvt.
 - **A smaller rise capacitor looked like a cure for the peak after a dip.** With Crise at 10 by 10 um the 5 us dips at tt peaked at 1.00 to 1.02 instead of up to 1.10, and at 22 and 31 um they peaked higher still. With the supply-low sense in place the drawn 15.6 um gives the same peaks, so Crise stays as it was, and the supply-step response that it was sized for is unchanged.
 - **The input pair could not be a common centroid** with one W 4 um device a side. Each side is an instance array of two W 2 um units in an A B B A row with dummies (offset without mismatch 0.16 to 0.54 mV on the buffer's own bench).
+- **A planted slip in the output nMOS (L 0.6 um for 6 um) raised the supply current only to 0.78 uA**, below the 1.0 uA that the row could see, because the pMOS side of the class-AB loop sets the output pair's quiescent current and the wider nMOS only pulls gate_n down. The supply-current fault drops the digit in the output pMOS instead (L 0.5 um for 2.5 um), which draws 3.11 uA (idd at tt, run outside signoff's fault check).
 
 ## Ladder
 
