@@ -42,7 +42,8 @@ COLOURS = {"tt": "tab:green", "slow": "tab:blue", "fast": "tab:red"}
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 TABLE_HEAD = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_HEAD = ["row", "where", "value", "unit", "netlist"]
-SOURCES = {"schematic": "schematic"}
+# signoff labels a row "configured" when its blocks come from the configuration's netlists, layouts included
+SOURCES = {"schematic": "schematic", "configured": "configured netlists"}
 # rows of the model bench, which compares the model with the transistors or reads one block's simulation
 MODEL_ROWS = {"model_agreement": "model against the extracted blocks", "model_offset": "buffer block simulation",
               "trim_step": "ladder block simulation"}
@@ -633,7 +634,7 @@ def source(run, found):
     unknown = kinds - set(SOURCES)
     if unknown:
         raise DatasheetError(f"values.csv names a netlist kind it does not explain: {', '.join(sorted(unknown))}")
-    words = {"extracted" if kind == "schematic" and run.extracted else SOURCES[kind] for kind in kinds}
+    words = {"extracted" if run.extracted else SOURCES[kind] for kind in kinds}
     return " and ".join(sorted(words))
 
 

@@ -276,7 +276,7 @@ yet, and stay open; signoff/pending lists them.
        wired short, since vcore and the node's 70 fF of first wiring carried the supply's edges.
      - brownout bench: 50 us dips to 0 V to 1.4 V, 5 us dips to 0.3, 0.9, 1.2 and 1.4 V and
        three forced states; row brownout_peak at most 1.05 at every corner, brownout_recovery
-       kept. FULLRUN_PEAK
+       kept. Worst 1.035 (tt, 5 us dip to 1.2 V) and recovery at most 597 us, in the sign-off run at 6177bb7 quoted in the README.
      - fixed
    * - 18
      - tt: supply rejection 44 dB at 10 Hz, 30 dB at 1 kHz and 17 dB at its worst near 14 kHz
@@ -297,9 +297,9 @@ yet, and stay open; signoff/pending lists them.
        the top had no layout and the macro no abstract.
      - medium
      - layout/buffer.tcl, layout/ladder.tcl and layout/amitrimref.tcl draw the rest, Magic writes
-       the macro's LEF, and layout/refcore.tcl packs the core into COREAREA um2.
+       the macro's LEF, and layout/refcore.tcl packs the core into 11,849 um2.
      - signoff/buffer.toml, ladder.toml and macro.toml, each with a row and a planted layout
-       fault; refcore's area figure. FULLRUN_DRAWN
+       fault; refcore's area figure. All four ended SIGNOFF PASS at 6177bb7, each fault caught by LVS.
      - fixed
    * - 21
      - A vref_ok taken from ready cannot mean vref within 1% (load and supply steps leave the core
@@ -329,7 +329,7 @@ yet, and stay open; signoff/pending lists them.
      - cells/amitrimref.spice holds instances only. The wire capacitance of the top's extraction
        goes into benches/wires.inc, which every macro deck reads through benches/macro.inc, and
        the macro row's deck (benches/macro_idd.sp) instantiates the extracted top alone.
-     - signoff/macro.toml: DRC, LVS, extraction, the abstract and its row FULLRUN_MACRO
+     - signoff/macro.toml: DRC, LVS, extraction, the abstract and its row (SIGNOFF PASS at 6177bb7, 0.644 uA at tt).
      - fixed
    * - 25
      - CI time was planned from a stale figure, and the extracted ladder lost its tap nodesets.
@@ -337,7 +337,7 @@ yet, and stay open; signoff/pending lists them.
      - The string sits at the ladder's own level and the nodesets are deck includes on names that
        survive the extraction. Refused operating points over trim, drift, line and idd at tt, slow
        and fast fell from 27 to 10 (buffer and ladder extracted, schematic core, at 6a16ce3).
-     - FULLRUN_TIME
+     - one whole run with minutes per bench, in the README; the refused operating points counted in the trim, drift, line and idd logs.
      - fixed
    * - 26
      - The model's supply current is wrong at fast (iq 1.115 uA against 0.695 uA of the

@@ -129,3 +129,10 @@ def test_values_that_do_not_match_the_table_are_refused(tmp_path):
 def test_missing_yield_record_names_make_yield(tmp_path):
     with pytest.raises(DatasheetError, match="'make yield'"):
         datasheet.yield_headline(tmp_path / "yield.md")
+
+
+def test_configured_rows_of_an_extracted_run_read_as_extracted():
+    run = datasheet.read_run(CASES / "datasheet_run")
+    assert datasheet.source(run, [{"netlist": "configured"}]) == "extracted"
+    with pytest.raises(DatasheetError, match="netlist kind it does not explain: layout"):
+        datasheet.source(run, [{"netlist": "layout"}])

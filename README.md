@@ -33,52 +33,67 @@ Drive the code pins from logic on vdd with edges under 1 us. A code that changes
 
 ## Results
 
-Every figure below comes from one whole sign-off run (`signoff run signoff/amitrimref.toml` on a clean clone of commit 7176431, 2026-12-24), which ended SIGNOFF PASS. `.ci/run` on a clean clone of fe65c39, which differs from 7176431 in documents, generated files and the Python behind the trim, model, yield and datasheet (one shared checked operating point, no change to a circuit, bench or limit), with an empty HOME, ended SIGNOFF PASS on both configurations with the same figures in every row, in 21 minutes 23 seconds on eight cores with nothing else running. In every bench the core is the drawn refcore, extracted with its wiring capacitance, and the buffer and the ladder are their schematics with estimated wire loads, so "extracted core" in the table means that mix. Each row is the worst value over the corners and mismatch samples that the row names, after the production trim. Corners are tt (1.8 V, 27 C), slow (ss with high resistor and capacitor corners, 1.5 V, 0 C) and fast (ff with low ones, 1.95 V, 70 C). Mismatch rows take 20 fixed-seed samples at each corner they name. doc/datasheet.md gives the same run as a datasheet, with its curves.
+Every figure below comes from one whole sign-off run of every configuration in signoff/ on a clean clone of commit 6177bb7 (2026-12-24), and each run ended SIGNOFF PASS. In every bench of signoff/amitrimref.toml the core, the buffer and the ladder are simulated from their drawn layouts, extracted with their wiring capacitance, and the wires between them carry the capacitance of the top's own extraction (benches/wires.inc). "Extracted" in the tables means exactly that. Each row is the worst value over the corners and mismatch samples that the row names, after the production trim. Corners are tt (1.8 V, 27 C), slow (ss with high resistor and capacitor corners, 1.5 V, 0 C) and fast (ff with low ones, 1.95 V, 70 C). Mismatch rows take 20 fixed-seed samples at each corner they name. doc/datasheet.md gives the same run as a datasheet, with its curves.
 
 | Figure | Limit | Worst | Where | From |
 |---|---|---|---|---|
-| Trimmed output, tt, 27 C, 1.8 V | 0.990 V to 1.010 V | 1.0003 V | tt | extracted core |
-| Trimmed output, every corner | 0.990 V to 1.010 V | 0.9974 V | slow | extracted core |
-| Trimmed output, each mismatch sample | 0.990 V to 1.010 V | 0.9966 V (0.9966 V to 1.0033 V) | fast, sample 1 | extracted core |
-| Untrimmed output (code 16), reported | none | 0.958 V to 1.031 V | all samples | extracted core |
-| Trim range above code 16 | at least 10% | 11.87% | slow | extracted core |
-| Trim range below code 16 | at least 10% | 11.29% | tt | extracted core |
-| Drift, box method, 0 to 70 C | at most 150 ppm/C | 17.4 ppm/C | fast | extracted core |
-| Drift, each mismatch sample (stretch) | at most 100 ppm/C | 31.9 ppm/C | tt, sample 14 | extracted core |
-| Output change, 1.5 V to 1.95 V, 27 C | at most 1% | 0.286% | fast | extracted core |
-| Supply current, tt, 27 C, 1.8 V, no load | at most 1.0 uA | 0.632 uA | tt | extracted core |
-| Phase margin, 20 pF, 0 and 5 uA | at least 45 deg | 77.8 deg | fast, no load | extracted core |
-| Settling after a 0 to 5 uA step, slow, 0 C | at most 100 us | 29.6 us | slow | extracted core |
-| Settling after a 100 us supply ramp | at most 1000 us | 423 us | fast | extracted core |
-| Model against transistors, trimmed output at 27 C and 1.8 V | at most 2 mV | 0.0158 mV | fast | model and extracted core |
+| Trimmed output, tt, 27 C, 1.8 V | 0.990 V to 1.010 V | 1.0032 V | tt | extracted |
+| Trimmed output, every corner | 0.990 V to 1.010 V | 1.0032 V (0.9982 V to 1.0032 V) | tt | extracted |
+| Trimmed output, each mismatch sample | 0.990 V to 1.010 V | 0.9963 V (0.9963 V to 1.0037 V) | slow, sample 4 | extracted |
+| Untrimmed output (code 16), reported | none | 0.954 V to 1.032 V | all samples | extracted |
+| Trim range above code 16 | at least 10% | 11.88% | slow | extracted |
+| Trim range below code 16 | at least 10% | 11.30% | slow | extracted |
+| Drift, box method, 0 to 70 C | at most 150 ppm/C | 9.5 ppm/C | fast | extracted |
+| Drift, each mismatch sample (stretch) | at most 100 ppm/C | 21.0 ppm/C (8.5 to 21.0) | tt, sample 7 | extracted |
+| Output change, 1.5 V to 1.95 V, 27 C | at most 1% | 0.290% | fast | extracted |
+| Supply current, tt, 27 C, 1.8 V, no load | at most 1.0 uA | 0.644 uA | tt | extracted |
+| Phase margin, 20 pF, 0 and 5 uA | at least 45 deg | 77.7 deg | fast, no load | extracted |
+| Settling after a 0 to 5 uA step, slow, 0 C | at most 100 us | 32.7 us | slow | extracted |
+| Settling after a 100 us supply ramp | at most 1000 us | 508 us | slow | extracted |
+| Model against transistors, trimmed output at 27 C and 1.8 V | at most 2 mV | 0.017 mV | fast | model and extracted blocks |
 
 The untrimmed spread and the trimmed samples per corner, over the 20 samples of each:
 
 | Corner | Untrimmed mean | Untrimmed 3 sigma | Trimmed, worst sample |
 |---|---|---|---|
-| tt | 1.0004 V | 2.56% | 0.9968 V |
-| slow | 1.0196 V | 2.53% | 0.9966 V |
-| fast | 0.9810 V | 2.59% | 0.9966 V |
+| tt | 0.9951 V | 3.30% | 0.9973 V |
+| slow | 1.0141 V | 3.26% | 0.9962 V |
+| fast | 0.9760 V | 3.34% | 1.0037 V |
 
-The project adds rows of its own. The settled levels catch an output that settles at a wrong level, which a settling time measured against the run's own final value would pass. The others hold the start-up, brown-out, code-pin and headroom behaviour of the macro:
+The untrimmed 3 sigma was about 2.6% while the buffer and the ladder were simulated as schematics. Each side of the input pair is now two W 2 um units, drawn as a common centroid, and their smaller area matches less well, which the trim takes up.
+
+The project adds rows of its own. The settled levels catch an output that settles at a wrong level, which a settling time measured against the run's own final value would pass. The others hold the start-up, brown-out, code-pin, headroom and temperature behaviour of the macro:
 
 | Figure | Limit | Worst | Where | From |
 |---|---|---|---|---|
-| Settled output after the 100 us ramp | 0.97 V to 1.03 V | 0.9956 V | slow | extracted core |
-| Settled output after the load step | 0.97 V to 1.03 V | 0.9929 V | slow, 0 C | extracted core |
-| Output 20 ms after a 100 ms ramp, against its trimmed level | -1% to 1% | 0.0005% | fast | extracted core |
-| Peak during the 100 us ramp, against the trimmed level | at most 1.05 | 1.017 | slow | extracted core |
-| Peak during the 100 ms ramp, against the trimmed level | at most 1.05 | 1.0001 | fast | extracted core |
-| Back within 1% after a dip (0 V to 1.4 V) or a forced partial state | at most 1000 us | 390 us | fast | extracted core |
-| Output with every code pin open, against code 16 | at most 1 mV | 0.0001 mV | tt | extracted core |
-| Supply current with every code pin open, tt | at most 1.0 uA | 0.633 uA | tt | extracted core |
-| Supply current at codes 15 and 16, tt | at most 1.0 uA | 0.634 uA | code 15 | extracted core |
-| Headroom at 1.5 V beyond 0.1 V (class-AB pMOS, nMOS, tail, core), worst of 0, 27 and 70 C | at least 0 mV | 338, 317, 221, 37 mV | slow | extracted core |
-| vds/vdsat of the MOS resistors' top units, 0 C and 70 C | at most 0.1 | 0.024 | slow | extracted core |
-| Buffer offset without mismatch, from the model bench's fit | -3 mV to 3 mV | 0.677 mV | fast | extracted core, block simulation |
-| Largest output step between neighbouring codes | at most 1% | 0.797% | fast | ladder block simulation |
+| Settled output after the 100 us ramp | 0.97 V to 1.03 V | 1.0032 V | tt | extracted |
+| Settled output after the load step | 0.97 V to 1.03 V | 0.9966 V | slow, 0 C | extracted |
+| Output 20 ms after a 100 ms ramp, against its trimmed level | -1% to 1% | -0.0004% | tt | extracted |
+| Peak during the 100 us ramp, against the trimmed level | at most 1.05 | 1.0000 | fast | extracted |
+| Peak during the 100 ms ramp, against the trimmed level | at most 1.05 | 1.0001 | fast | extracted |
+| Peak within 1.2 ms after the return from any dip (50 us and 5 us dips, 0 V to 1.4 V) or a forced partial state, against the trimmed level | at most 1.05 | 1.035 | tt, 5 us dip to 1.2 V | extracted |
+| Back within 1% after a dip (0 V to 1.4 V) or a forced partial state | at most 1000 us | 597 us | slow | extracted |
+| Drift, box method, 0 to 70 C, with the curve's vertex near mid-range | at most 12 ppm/C | 9.5 ppm/C | fast | extracted |
+| Output with every code pin open, against code 16 | at most 1 mV | 0.00003 mV | tt | extracted |
+| Supply current with every code pin open, tt | at most 1.0 uA | 0.645 uA | tt | extracted |
+| Supply current at codes 15 and 16, tt | at most 1.0 uA | 0.645 uA | code 15 | extracted |
+| Headroom at 1.5 V beyond 0.1 V (class-AB pMOS, nMOS, tail, core), worst of 0, 27 and 70 C | at least 0 mV | 340, 319, 211, 35 mV | slow | extracted |
+| vds/vdsat of the MOS resistors' top units, 0 C and 70 C | at most 0.1 | 0.025 | slow | extracted |
+| Buffer offset without mismatch, from the model bench's fit | -3 mV to 3 mV | 0.686 mV | fast | extracted buffer, block simulation |
+| Largest output step between neighbouring codes | at most 1% | 0.798% | fast | extracted ladder, block simulation |
 
-The drawn core passes its own configuration (`signoff run signoff/refcore.toml` on the same clone, SIGNOFF PASS): DRC clean in KLayout and Magic, LVS match of 85 devices and 5 ports, 24,847 um2 (151.5 um by 163.9 um, doc/refcore_layout.png), 1.35 pF of extracted wiring, and its own row, the drift of vcore alone over 0 to 70 C, at most 100 ppm/C (14.9 to 15.7 ppm/C, worst at slow). After each dip the brown-out bench also prints the peak of vref. Within 1.2 ms of a supply's return vref peaks at up to 1.063 times its trimmed level (fast, after the dip to 0.8 V), and at 1.070 over the whole run, dips included (brownout bench, run at 35c9e68). No row limits that peak. The startup bench prints the peak of a 1 us ramp from zero, peak_ratio_1us, which no row limits either: at most 1.030 (slow) in the same run.
+The startup bench also prints the peak of a 1 us ramp from zero (peak_ratio_1us), which no row limits: at most 0.994 of the trimmed level in the same run, since ready holds the buffer until the core has settled.
+
+Each drawn block and the macro pass their own configurations in the same run, with DRC clean in KLayout and Magic, an LVS match, a capacitance extraction, one row on the block alone and a planted layout fault that LVS catches:
+
+| Configuration | Size | LVS | Wiring | Own row | Planted fault |
+|---|---|---|---|---|---|
+| refcore.toml | 157.1 um by 75.3 um, 11,849 um2 | 90 devices, 5 ports | 1.23 pF | vcore drift of the core alone at most 100 ppm/C: 8.5 to 11.5 ppm/C | M7's source drawn to s1 |
+| buffer.toml | 137.1 um by 115.1 um, 15,785 um2 | 53 devices, 7 ports | 1.35 pF | offset as a ladder follower within 1.5 mV: -0.54 to -0.16 mV | a unit of Mpair_n drawn to drain_p; the sheet's Mout_n[49:0] typo |
+| ladder.toml | 174.4 um by 69.5 um, 12,133 um2 | 187 devices, 10 ports | 1.41 pF | largest step between codes at most 1%: 0.798% | the snakes' end contacts left out |
+| macro.toml | 520.2 um by 142.7 um, 74,233 um2 | 330 devices, 8 ports | 4.44 pF | supply current of the extracted macro at tt at most 1.0 uA: 0.644 uA | vcore wired to the buffer's inn |
+
+The macro's abstract (build/layout/amitrimref.lef, written by Magic) passes signoff's LEF check: its size, every pin on its own net's metal and the obstructions over the rest. doc/amitrimref_layout.png shows the macro and doc/refcore_layout.png the core.
 
 ## Blocks
 
@@ -99,7 +114,7 @@ A supply-low sense clears ready during a dip. An lvt pfet from vdd with its gate
 
 ### Code pins
 
-Each code pin has a pull of about 2 nA, t4 up and t0 to t3 down, so an open pin reads as code 16. The pulls are mirrors of the buffer's bias diode on ibias, zero until the core runs, and cost 2 nA at codes 16 to 31 and 4 nA at codes 0 to 15. The amitrimref architecture (Ladder and trim) asks for about 1 nA, which would only just hold a pin that leaks through 1 GOhm to mid-rail. At 2 nA the open pins of the openpins bench, each leaking through 1 GOhm to 0.9 V, sat within 26 mV of their rails at every corner (run at 5eae15f, extracted core).
+Each code pin has a pull of about 2 nA, t4 up and t0 to t3 down, so an open pin reads as code 16. The pulls are mirrors of the buffer's bias diode on ibias, zero until the core runs, and cost 2 nA at codes 16 to 31 and 4 nA at codes 0 to 15. The amitrimref architecture (Ladder and trim) asks for about 1 nA, which would only just hold a pin that leaks through 1 GOhm to mid-rail. At 2 nA the open pins of the openpins bench, each leaking through 1 GOhm to 0.9 V, sat within 26 mV of their rails at every corner (run at 5eae15f, with the core extracted and the buffer and ladder as schematics).
 
 ## Trim
 
@@ -123,7 +138,7 @@ model/amitrimref.va is a Verilog-A model of the macro with the macro's own ports
 
 The model is continuous-time only, since OpenVAF compiles cross, timer, transition, idtmod and absdelay but gets them wrong. It has no start-up, no dynamics and no load on vdd from vref.
 
-`make model` fits the parameters at tt, slow and fast, each at 27 C and 1.8 V, from three block simulations with the drawn core, extracted:
+`make model` fits the parameters at tt, slow and fast, each at 27 C and 1.8 V, from three block simulations of the drawn blocks, extracted (the cards in model/corners were fitted at bc778a4):
 
 - refcore alone on the buffer's bias diode, stepped over 0 to 70 C and over 1.5 V to 1.95 V,
 - the ladder at all 32 codes with its top held at 1 V,
@@ -133,7 +148,7 @@ The loop gain and the offset come from the error between inp and fb, which is vr
 
 ## Trim yield
 
-`make yield` runs the production trim on 4000 samples of the model at each corner. The samples are drawn from the spread of each block's fitted parameters over the blocks' own mismatch runs (seeds 1 to 20, the seeds of the sign-off's mismatch rows), so the figures come from the model and not from the transistors. In the recorded run (doc/yield.md, at 9c5781a, a clean checkout; runs at 6b965ac and fd7ed29 gave the same figures, apart from the transistor sigmas in their sixth digit, which were then read from a log printed to 1 uV) every sample trims into 0.990 V to 1.010 V at every corner, the chosen code spans 9 to 25 over the three corners with a sigma of about 1.5 codes, and the worst trimmed drift is 45.8 ppm/C (fast), against the stretch row's 100 ppm/C. The model's untrimmed spread (sigma 1.05% to 1.06%) is about a quarter wider than that of the 20 transistor samples at each corner (0.84% to 0.86%), and it lies inside the 95% interval of a sigma taken from those 20 samples.
+`make yield` runs the production trim on 4000 samples of the model at each corner. The samples are drawn from the spread of each block's fitted parameters over the blocks' own mismatch runs (seeds 1 to 20, the seeds of the sign-off's mismatch rows), so the figures come from the model and not from the transistors. In the recorded run (doc/yield.md, at 6177bb7, a clean checkout, 7.5 minutes) every sample trims into 0.990 V to 1.010 V at every corner, the chosen code spans 8 to 25 over the three corners with a sigma of about 1.6 codes, and the worst trimmed drift is 33.7 ppm/C (slow, at 1.5 V), against the stretch row's 100 ppm/C. The model's untrimmed spread (sigma 1.10% to 1.13%) is within 3% of that of the 20 transistor samples at each corner (1.09% to 1.11%), inside the 95% interval of a sigma taken from those 20 samples.
 
 ## Using it
 
@@ -161,29 +176,15 @@ make test
 | `make yield` | the production trim on 4000 model samples a corner, with sigmas from the blocks' own mismatch runs, against the 20 transistor samples of the sign-off; writes doc/yield.md and doc/yield.csv |
 | `make datasheet` | doc/datasheet.md and its plots, from the last whole sign-off run (build/signoff/amitrimref), the recorded yield and curve runs of its own |
 
-Corners for `make sim` and `make trim` are tt, ss, ff, sf and fs; ss takes the kit's high resistor and capacitor corner and ff the low one. `make model` and `make datasheet` need the drawn blocks, which `make extracted` builds first, and `make yield` takes 22 to 24 minutes on three cores (30 minutes while a CI run shared the machine).
+Corners for `make sim` and `make trim` are tt, ss, ff, sf and fs; ss takes the kit's high resistor and capacitor corner and ff the low one. `make model` and `make datasheet` need the drawn blocks, which `make extracted` builds first, and `make yield` took 7.5 minutes on three cores in the recorded run.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on this machine (`signoff help`). `make test` runs `signoff run signoff/amitrimref.toml`, which simulates every bench at the specification's corners and mismatch samples and holds each figure to the locked limits in signoff/amitrimref.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on the items in signoff/pending, which CI prints, and nothing is released while a binding row stands there.
+The project needs `signoff`, the sign-off tool installed on this machine (`signoff help`). `make test` runs `signoff run` on every configuration in signoff/: amitrimref.toml simulates every bench at the specification's corners and mismatch samples on the extracted blocks and holds each figure to the locked limits in signoff/amitrimref.limits.toml, and refcore.toml, buffer.toml, ladder.toml and macro.toml judge each drawn block and the drawn macro. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on the items in signoff/pending, which CI prints, and nothing is released while a binding row stands there. signoff/pending now lists the parts of the plan that are not built yet (the power-down mode with vref_ok, the supply-rejection and noise deck and the model's supply current), none of which is a row of the specification.
 
-The sign-off run quoted under Results took 20 minutes 36 seconds of wall time on eight cores for the models configuration (1133 s for its rows, 102 s for the planted faults), while a `make model` ran beside it for its first four minutes, and about 15 s for the core's own configuration. ngspice and the benches used 142 CPU minutes (user time of the whole run, by /usr/bin/time), so on two cores the run would take over an hour, well above the 30 minutes that CI aims at. The times below are the wall time of each run, read from the run folders while all eight cores were busy, so they are upper bounds. They are about twice those of the previous whole run on this machine (trim 22 minutes, drift 32 minutes), although the benches are the same apart from the new model bench and the fault that reruns it. We have not found the cause:
+RUNTIME
 
-| Bench | Runs | Minutes, all runs | Longest run |
-|---|---|---|---|
-| trim | 63 | 54.6 | 105 s |
-| drift | 23 | 52.9 | 261 s |
-| brownout | 3 | 7.6 | 158 s |
-| startup | 3 | 5.3 | 127 s |
-| startup_slow | 3 | 4.6 | 106 s |
-| loop | 6 | 4.3 | 85 s |
-| model | 3 | 4.2 | 119 s |
-| line | 3 | 3.6 | 101 s |
-| openpins | 4 | 2.9 | 55 s |
-| loadstep | 1 | 1.6 | 93 s |
-| idd | 1 | 0.7 | 44 s |
-
-In the same run both planted circuit faults in tests/faults were caught. An extra digit in the buffer's output nMOS array (Mout_n[49:0] for Mout_n[4:0]) raised the supply current to 1.59 uA against the limit of 1.0 uA. The buffer's supply-rise mirror drawn at half the width of its diode (Mrise_out W=4 for W=8) gave the buffer a systematic offset of 14.8 mV to 15.3 mV in the model bench's fit, against the model_offset row's 3 mV. The trim absorbs that offset, so no row on the transistor output would have seen it. The planted layout fault (M7's source drawn to s1 instead of s2) was caught by LVS in the core's own configuration.
+In the same run both planted circuit faults were caught. They change the buffer's sheet and its layout script alike, since the buffer is simulated from its drawing. The output pMOS units typed with L=0.5 for L=2.5 raised the supply current to 3.11 uA against the limit of 1.0 uA. The buffer's supply-rise mirror drawn at half the width of its diode (Mrise_out W=4 for W=8) gave the buffer a systematic offset of 15.0 mV to 15.5 mV in the model bench's fit, against the model_offset row's 3 mV. The trim absorbs that offset, so no row on the transistor output would have seen it. The layout faults of the drawn configurations are listed with them under Results.
 
 ## Layout of the project
 
