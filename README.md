@@ -182,7 +182,23 @@ Corners for `make sim` and `make trim` are tt, ss, ff, sf and fs; ss takes the k
 
 The project needs `signoff`, the sign-off tool installed on this machine (`signoff help`). `make test` runs `signoff run` on every configuration in signoff/: amitrimref.toml simulates every bench at the specification's corners and mismatch samples on the extracted blocks and holds each figure to the locked limits in signoff/amitrimref.limits.toml, and refcore.toml, buffer.toml, ladder.toml and macro.toml judge each drawn block and the drawn macro. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on the items in signoff/pending, which CI prints, and nothing is released while a binding row stands there. signoff/pending now lists the parts of the plan that are not built yet (the power-down mode with vref_ok, the supply-rejection and noise deck and the model's supply current), none of which is a row of the specification.
 
-RUNTIME
+The quoted run took 11 minutes 47 seconds of wall time on eight cores for all five configurations, with the build (netlists, the four layouts and the model's compilation): 593 s for the rows of the models configuration and 56 s for its two circuit faults, and 7 to 19 s for each drawn configuration with its DRC, LVS, extraction, row and fault. It used 57 CPU minutes (user and system time of the whole script, by the shell's time), and a `make yield` shared the machine with it for its first eight minutes. The table gives the wall time of each bench's runs, read from the run folders while the cores were busy, so they are upper bounds:
+
+| Bench | Runs | Minutes, all runs | Longest run |
+|---|---|---|---|
+| trim | 63 | 27.4 | 65 s |
+| drift | 23 | 26.7 | 150 s |
+| brownout | 3 | 3.8 | 83 s |
+| startup | 3 | 3.5 | 84 s |
+| line | 3 | 3.1 | 86 s |
+| startup_slow | 3 | 2.7 | 62 s |
+| loop | 6 | 2.4 | 35 s |
+| model | 3 | 2.1 | 60 s |
+| openpins | 4 | 1.1 | 24 s |
+| idd | 1 | 0.9 | 56 s |
+| loadstep | 1 | 0.9 | 55 s |
+
+On two cores the same work would take about half an hour, near the 30 minutes that CI aims at.
 
 In the same run both planted circuit faults were caught. They change the buffer's sheet and its layout script alike, since the buffer is simulated from its drawing. The output pMOS units typed with L=0.5 for L=2.5 raised the supply current to 3.11 uA against the limit of 1.0 uA. The buffer's supply-rise mirror drawn at half the width of its diode (Mrise_out W=4 for W=8) gave the buffer a systematic offset of 15.0 mV to 15.5 mV in the model bench's fit, against the model_offset row's 3 mV. The trim absorbs that offset, so no row on the transistor output would have seen it. The layout faults of the drawn configurations are listed with them under Results.
 
