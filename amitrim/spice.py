@@ -78,16 +78,15 @@ def netlist(extracted=False):
     """The three blocks, as signoff hands them to a bench. The leaf netlists come in through the blocks' own includes.
     With extracted, the blocks are the drawn ones that 'make extracted' writes, as the sign-off simulates them."""
     if extracted:
-        files = list(EXTRACTED.values())
-        missing = [name for name in files if not (ROOT / name).is_file()]
-        if missing:
-            raise SpiceError(f"missing {', '.join(missing)}; run 'make extracted' (after 'make layout') first")
-        return "".join(f".include {ROOT / name}\n" for name in files)
-    files = ["cells/refcore/refcore.spice", "build/netlist/buffer.spice", "cells/ladder/ladder.spice"]
-    needed = files + [f"build/netlist/{sheet}.spice" for sheet in ("tgate", "inv", "pulls", "startup", "bmult", "tlbias")]
+        files = needed = list(EXTRACTED.values())
+        hint = "run 'make extracted' (after 'make layout') first"
+    else:
+        files = ["cells/refcore/refcore.spice", "build/netlist/buffer.spice", "cells/ladder/ladder.spice"]
+        needed = files + [f"build/netlist/{sheet}.spice" for sheet in ("tgate", "inv", "pulls", "startup", "bmult", "tlbias")]
+        hint = "run 'make netlist' first"
     missing = [name for name in needed if not (ROOT / name).is_file()]
     if missing:
-        raise SpiceError(f"missing netlists ({', '.join(missing)}); run 'make netlist' first")
+        raise SpiceError(f"missing {', '.join(missing)}; {hint}")
     return "".join(f".include {ROOT / name}\n" for name in files)
 
 

@@ -121,3 +121,9 @@ print v(vref) i(vsupply)
     expected = gain * (vcore + fit.offset) / (1 + gain / fit.loop_gain) - 2e-6 * closed
     assert float(values["v(vref)"]) == pytest.approx(expected, abs=1e-7)
     assert -float(values["i(vsupply)"]) == pytest.approx(0.6e-6 + 20e-9 * (1.5 - 1.8), rel=1e-6)
+
+
+def test_a_missing_extracted_block_names_the_command(monkeypatch):
+    monkeypatch.setattr(spice, "EXTRACTED", {"buffer": "build/extracted/no_such_block.spice"})
+    with pytest.raises(spice.SpiceError, match=r"no_such_block.spice; run 'make extracted'"):
+        spice.netlist(extracted=True)
