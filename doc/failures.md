@@ -18,6 +18,7 @@ Each failure met while designing, with its cause and the fix. Block figures come
 - **vref peaked at 1.10 times its trimmed level after a 5 us dip to 0.9 V (tt).** The core ran on through the dip, but the buffer dropped out: with vdd near vref the loop drove the output pMOS fully on, and the returning supply found it wide open. A dip that stops the core leaves ready high as well, since only kick clears it and kick rises only on the supply's return. A supply-low sense now clears ready during the dip itself: an lvt pfet from vdd with its gate at vcore must source a copy of IP, which it does only above about 1.43 V at ss, 0 C, 1.28 V at tt and 1.11 V at ff, 70 C, so the buffer is held through every dip deep enough for it to drop out. Peaks after 5 us dips to 0.5 V to 1.4 V are 1.00 to 1.02 (schematic core, dip decks at tt, slow and fast).
 - **The first sense device, W 1 um by L 20 um, coupled vcore to the supply.** Its gate sits on vcore and its channel at vdd, so 170 fF of gate carried each supply edge into vcore, and a 50 us dip to 1.4 V then peaked at 1.054 (tt), above the 1.05 of the new brownout_peak row. At W 0.42 um, L 8 um (3.4 um2 of gate) the same dip peaks at 1.029, with the same trip points within 10 mV.
 - **The trimmed output's drift curve had its vertex near 20 C** at every corner, so its box drift was 15 to 17 ppm/C where the same curvature centred gives about 9. A slightly wider M4 lowers the PTAT part of its VGS. W 2.2 um overshot to a vertex near 48 C (17.4 ppm/C on vcore at tt), W 2.1 um puts it at 33 to 35 C and the trimmed output at 9.4 to 9.5 ppm/C (drift bench, every corner, schematic core).
+- **The drawn sense node carried 70 fF of wiring**, 26 fF of it beside supply_low and 16 fF beside vcore, because its devices sat at the far ends of three rows from the bus field. At 0.9 V of supply the sink's few nanoamps could not pull it down within a 5 us dip, so the sense never tripped and vref came back at 1.072 times its trimmed level (tt, extracted core). The sink moved from the sinks row to the start-up row, and every sense device now sits at the bus field's end of its row: 23 fF, and a peak of 1.035 after the same dip.
 
 ## Buffer
 
