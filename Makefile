@@ -45,6 +45,7 @@ trim-tester:
 
 # tests of the project's own code, then the whole sign-off on every configuration
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+run_each = for config in $(1); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 .PHONY: test pytest signoff
 test: pytest signoff
@@ -53,7 +54,7 @@ pytest: netlist
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist layout osdi
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@$(call run_each,$(CONFIGS))
 
 # the drawn blocks, then the top that places them: Magic writes the GDS that sign-off judges
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -77,7 +78,7 @@ layout-%:
 DRAWN_CONFIGS := $(addprefix signoff/,$(addsuffix .toml,refcore buffer ladder macro))
 
 pex: netlist layout
-	@for config in $(DRAWN_CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@$(call run_each,$(DRAWN_CONFIGS))
 	signoff sim signoff/amitrimref.toml trim --corner tt --samples 0
 
 # the drawn blocks as the sign-off simulates them, for runs outside signoff
