@@ -33,7 +33,7 @@ Drive the code pins from logic on vdd with edges under 1 us. A code that changes
 
 ## Results
 
-Every figure below comes from one whole sign-off run of every configuration in signoff/ on a clean clone of commit 6177bb7 (2026-12-24), and each run ended SIGNOFF PASS. `.ci/run` on a clean clone of bf7f8e3, which differs from 6177bb7 in documents, the datasheet and yield records, tests and the Python that lists the netlists (no change to a circuit, layout, bench or limit), with an empty HOME, ended SIGNOFF PASS on all five configurations with the same figures in every row (values.csv line for line), in 11 minutes 51 seconds on eight cores with nothing else running and 55 CPU minutes, and pytest passed 80 tests. In every bench of signoff/amitrimref.toml the core, the buffer and the ladder are simulated from their drawn layouts, extracted with their wiring capacitance, and the wires between them carry the capacitance of the top's own extraction (benches/wires.inc). "Extracted" in the tables means exactly that. Each row is the worst value over the corners and mismatch samples that the row names, after the production trim. Corners are tt (1.8 V, 27 C), slow (ss with high resistor and capacitor corners, 1.5 V, 0 C) and fast (ff with low ones, 1.95 V, 70 C). Mismatch rows take 20 fixed-seed samples at each corner they name. doc/datasheet.md gives the same run as a datasheet, with its curves.
+Every figure below comes from one whole sign-off run of every configuration in signoff/ on a clean clone of commit 6177bb7 (2026-12-24), and each run ended SIGNOFF PASS. `.ci/run` on a clean clone of 155d367, which differs from 6177bb7 in documents, the datasheet and yield records, tests, the Python that lists the netlists and the Makefile's loop over configurations (no change to a circuit, layout, bench or limit), with an empty HOME, ended SIGNOFF PASS on all five configurations with the same figures in every row (values.csv line for line), in 9 minutes 4 seconds on eight cores with nothing else running and 53 CPU minutes, and pytest passed 80 tests. An earlier `.ci/run` at bf7f8e3 gave the same result in 11 minutes 51 seconds. In every bench of signoff/amitrimref.toml the core, the buffer and the ladder are simulated from their drawn layouts, extracted with their wiring capacitance, and the wires between them carry the capacitance of the top's own extraction (benches/wires.inc). "Extracted" in the tables means exactly that. Each row is the worst value over the corners and mismatch samples that the row names, after the production trim. Corners are tt (1.8 V, 27 C), slow (ss with high resistor and capacitor corners, 1.5 V, 0 C) and fast (ff with low ones, 1.95 V, 70 C). Mismatch rows take 20 fixed-seed samples at each corner they name. doc/datasheet.md gives the same run as a datasheet, with its curves.
 
 | Figure | Limit | Worst | Where | From |
 |---|---|---|---|---|
