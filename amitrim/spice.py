@@ -82,7 +82,7 @@ def netlist(extracted=False):
         hint = "run 'make extracted' (after 'make layout') first"
     else:
         files = ["cells/refcore/refcore.spice", "build/netlist/buffer.spice", "cells/ladder/ladder.spice"]
-        needed = files + [f"build/netlist/{sheet}.spice" for sheet in ("tgate", "inv", "pulls", "startup", "bmult", "tlbias")]
+        needed = files + [f"build/netlist/{sheet}.spice" for sheet in ("tgate", "nand2", "pulls", "startup", "bmult", "tlbias")]
         hint = "run 'make netlist' first"
     missing = [name for name in needed if not (ROOT / name).is_file()]
     if missing:

@@ -22,7 +22,7 @@ rcode2 drive2 t2 10k
 rcode3 drive3 t3 10k
 rcode4 drive4 t4 10k
 
-xladder vdd 0 top fb t0 t1 t2 t3 t4 ibias ladder
+xladder vdd 0 top fb t0 t1 t2 t3 t4 ibias vdd ladder
 
 * the buffer's four Mbias units on ibias, and the core's 80 nA sink
 xbias0 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 L=10 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0

@@ -257,7 +257,7 @@ foreach place $leaves {
 }
 set fantop [expr {$fan0 + 0.8 * 15}]
 
-# Columns {x w l left gate right}: nMOS and pMOS of each transmission gate, then the inverters
+# Columns {x w l left gate right}: nMOS and pMOS of each transmission gate, then the NAND2s
 set ncolumns {}
 set pcolumns {}
 set x $x0
@@ -271,17 +271,22 @@ foreach gate $gates {
     lappend pcolumns [list $x 1 0.15 $a $enb $b]
     set x [expr {$x + $spacing}]
 }
-set xinv [expr {$x + 0.6}]
-for {set bit 0} {$bit < 5} {incr bit} {
-    set x [expr {$xinv + 2.1 * $bit}]
-    lappend ncolumns [list $x 0.42 1 t${bit}b t$bit vss]
-    lappend pcolumns [list $x 0.42 1 t${bit}b t$bit vdd]
-}
-set xend $x
 
-# Buses on metal3 right of the inverters: the code lines and the pull-downs' gate
+# Each code pin's NAND2 with en: the pin's nMOS on top of en's in the stack, the two pMOS side by side.
+# The pMOS sit 0.65 um right of the nMOS, because their strips belong to other nets than the strips
+# below them, and strips in line would meet in the channel between the rows.
+set xnand [expr {$x + 0.6}]
+for {set bit 0} {$bit < 5} {incr bit} {
+    set x [expr {$xnand + 5.2 * $bit}]
+    set xen [expr {$x + 2.6}]
+    lappend ncolumns [list $x 0.42 1 t${bit}b t$bit stack$bit] [list $xen 0.42 1 stack$bit en vss]
+    lappend pcolumns [list [expr {$x + 0.65}] 0.42 1 t${bit}b t$bit vdd] [list [expr {$xen + 0.65}] 0.42 1 t${bit}b en vdd]
+}
+set xend [expr {$xen + 0.65}]
+
+# Buses on metal3 right of the NAND2s: the code lines, en and the pull-downs' gate
 set buses {}
-foreach net {t0b t1b t2b t3b t4b t0 t1 t2 t3 t4 sink_gate} {
+foreach net {t0b t1b t2b t3b t4b t0 t1 t2 t3 t4 en sink_gate} {
     dict set buses $net [expr {$xend + 3.6 + 0.9 * [dict size $buses]}]
 }
 set reach {}
@@ -326,7 +331,7 @@ foreach net {t0 t1 t2 t3} {
 set pulltop [expr {$ybar + 1.6}]
 tapring psd psc $pullleft $pullbottom $stringright $pulltop
 
-# nMOS of the tree and the inverters in one p-tap ring, open on top where their strips leave,
+# nMOS of the tree and the NAND2s in one p-tap ring, open on top where their strips leave,
 # gates down to their channel
 set nbottom [expr {max($fantop + 0.8, $pulltop + 0.6)}]
 set nleft [expr {$x0 - 2.6}]
@@ -340,7 +345,7 @@ set points {}
 foreach {net x} $buses {
     if {$net ne "sink_gate"} {lappend points [list $net $x]}
 }
-for {set bit 0} {$bit < 5} {incr bit} {lappend points [list t$bit [expr {$width - 0.25}]]}
+foreach net {t0 t1 t2 t3 t4 en} {lappend points [list $net [expr {$width - 0.25}]]}
 set g1 [expr {$nbottom + 1.6}]
 set yn [expr {$g1 + 0.6 * ([count [pack [concat $terms $points]]] - 1) + 1.1}]
 set terms {}
@@ -355,10 +360,10 @@ foreach {net x} $buses {
     square via2 $x [dict get $tracks $net] 0.28
     reach $net [dict get $tracks $net]
 }
-for {set bit 0} {$bit < 5} {incr bit} {
-    set y [dict get $tracks t$bit]
+foreach net {t0 t1 t2 t3 t4 en} {
+    set y [dict get $tracks $net]
     box [um [expr {$width - 0.4}]] [um [expr {$y - 0.16}]] [um $width] [um [expr {$y + 0.16}]]
-    label t$bit c metal2
+    label $net c metal2
     port make
 }
 set ntop [expr {$yn + 1.6}]
@@ -417,7 +422,7 @@ box 0 [um [expr {$y - 0.16}]] [um 0.4] [um [expr {$y + 0.16}]]
 label fb c metal2
 port make
 
-# pMOS of the tree and the inverters, gates up to their channel
+# pMOS of the tree and the NAND2s, gates up to their channel
 set terms {}
 foreach unit $pcolumns {
     lassign $unit x w l left gate right

@@ -83,9 +83,9 @@ def test_code_direction():
 def test_netlist_counts_and_ports():
     text = ladder_gen.netlist()
     top, segments, bottom = ladder_gen.design()
-    assert ".subckt ladder vdd vss top fb t0 t1 t2 t3 t4 ibias\n" in text
+    assert ".subckt ladder vdd vss top fb t0 t1 t2 t3 t4 ibias en\n" in text
     assert len(re.findall(r"^xg\d+_\d+ .* tgate$", text, re.M)) == 62
-    assert len(re.findall(r"^xinv\d .* inv$", text, re.M)) == 5
+    assert len(re.findall(r"^x\S+ .* nand2$", text, re.M)) == 5
     assert len(re.findall(r"^xr\S+ .* sky130_fd_pr__res_xhigh_po_0p35 ", text, re.M)) == len(segments) + 2
     assert len(re.findall(r"^x\S+ .* pulls$", text, re.M)) == 1
     assert re.search(r"^xfeedforward tap16 top sky130_fd_pr__cap_mim_m3_1 ", text, re.M)
@@ -106,7 +106,7 @@ def test_no_ideal_elements():
     text = ladder_gen.netlist()
     assert not re.search(r"^[CRL]\w* ", text, re.M | re.I)
     assert ".nodeset" not in text
-    for name in ("tgate", "inv", "pulls"):
+    for name in ("tgate", "nand2", "pulls"):
         sheet = (ROOT / f"cells/ladder/{name}.sch").read_text()
         assert "capa.sym" not in sheet and "res.sym" not in sheet
 
@@ -114,6 +114,35 @@ def test_no_ideal_elements():
 def sheet_ports(name):
     text = (ROOT / f"cells/ladder/{name}.sch").read_text()
     return re.findall(r"^C \{i?o?pin\.sym\} .* lab=(\w+)\}$", text, re.M)
+
+
+def test_code_complements_gated_by_en():
+    """Each pin's complement is a NAND2 with en, so that in power-down no pin level draws crowbar current."""
+    text = ladder_gen.netlist()
+    assert ".include build/netlist/nand2.spice\n" in text
+    assert "inv" not in text
+    assert sheet_ports("nand2") == ["in", "en", "out", "vdd", "vss"]
+    gates = re.findall(r"^xnand(\d) (\S+) (\S+) (\S+) vdd vss nand2$", text, re.M)
+    assert gates == [(str(bit), f"t{bit}", "en", f"t{bit}b") for bit in range(5)]
+
+
+def test_nand2_sheet():
+    """Two pMOS in parallel and two nMOS in series, en's next to vss, every one at minimum width and L 1."""
+    sheet = (ROOT / "cells/ladder/nand2.sch").read_text()
+    devices = re.findall(r"^C \{sky130_fd_pr/(\wfet_01v8)\.sym\} .*\{name=(\w+) L=([\d.]+) W=([\d.]+) nf=1 mult=1 ", sheet, re.M)
+    assert sorted(kind for kind, *_ in devices) == ["nfet_01v8"] * 2 + ["pfet_01v8"] * 2
+    assert all((length, width) == ("1", "0.42") for _, _, length, width in devices)
+    assert all(f"{key}=" in line for line in re.findall(r"^C \{sky130_fd_pr/.*$", sheet, re.M)
+               for key in ("ad", "as", "pd", "ps", "nrd", "nrs"))
+    netlist = ROOT / "build/netlist/nand2.spice"
+    if not netlist.is_file():
+        pytest.skip("run 'make netlist' first")
+    lines = re.findall(r"^X\w+ (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__(\wfet)_01v8 ", netlist.read_text(), re.M)
+    pmos = sorted((drain, gate, source) for drain, gate, source, body, kind in lines if kind == "pfet")
+    nmos = {gate: (drain, source) for drain, gate, source, body, kind in lines if kind == "nfet"}
+    assert pmos == [("out", "en", "vdd"), ("out", "in", "vdd")]
+    stack = nmos["in"][1]
+    assert nmos["in"][0] == "out" and nmos["en"] == (stack, "vss")
 
 
 def test_pulls_on_every_code_pin():

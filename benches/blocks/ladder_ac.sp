@@ -18,7 +18,7 @@ rcode2 drive2 t2 10k
 rcode3 drive3 t3 10k
 rcode4 drive4 t4 10k
 
-xladder vdd 0 top fb t0 t1 t2 t3 t4 ibias ladder
+xladder vdd 0 top fb t0 t1 t2 t3 t4 ibias vdd ladder
 .include benches/ladder_nodeset_blocks.inc
 
 * one unit of the buffer's Mbias, fed as the core feeds it

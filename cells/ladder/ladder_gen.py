@@ -139,13 +139,15 @@ def nodeset_lines(top, segments, bottom_units, path=NODESET_PATH):
 
 
 def ladder_lines(top, segments, bottom_units):
-    lines = [".subckt ladder vdd vss top fb t0 t1 t2 t3 t4 ibias", "* string"]
+    lines = [".subckt ladder vdd vss top fb t0 t1 t2 t3 t4 ibias en", "* string"]
     lines += string_lines(top, segments, bottom_units)
     lines.append("")
 
+    # A NAND with en rather than an inverter: in power-down the pulls stop and an open pin drifts to
+    # mid-rail, where an inverter would draw crowbar current.
     lines.append("* code complements")
     for bit in range(LEVELS):
-        lines.append(f"xinv{bit} t{bit} t{bit}b vdd vss inv")
+        lines.append(f"xnand{bit} t{bit} en t{bit}b vdd vss nand2")
     lines.append("")
 
     # Open pins read as code 16. The pulls run from the buffer's bias, so they are off until the core runs.
@@ -204,7 +206,7 @@ def netlist(vcore=VCORE):
         f"* span {up:.2f} % up and {down:.2f} % down, steps {min(size):.3f} % to {max(size):.3f} %",
         "",
         ".include build/netlist/tgate.spice",
-        ".include build/netlist/inv.spice",
+        ".include build/netlist/nand2.spice",
         ".include build/netlist/pulls.spice",
         "",
     ]

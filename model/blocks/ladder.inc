@@ -4,7 +4,7 @@
 .param code=16
 vsupply vdd 0 {vdd}
 vtop top 0 1.0
-xladder vdd 0 top fb t0 t1 t2 t3 t4 ibias ladder
+xladder vdd 0 top fb t0 t1 t2 t3 t4 ibias vdd ladder
 .include benches/ladder_nodeset_blocks.inc
 .include benches/codes.inc
 
