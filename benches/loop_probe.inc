@@ -3,9 +3,9 @@
 .param code=16
 .param iload=0
 
-xcore vdd 0 vcore ibias ready refcore
+xcore vdd 0 vcore ibias ready vdd vref_ok refcore
 xbuf vdd 0 vcore fb vbuf ibias ready buffer
-xladder vdd 0 vref fb t0 t1 t2 t3 t4 ibias ladder
+xladder vdd 0 vref fb t0 t1 t2 t3 t4 ibias vdd ladder
 .include benches/ladder_nodeset_blocks.inc
 .include benches/wires.inc
 cwire_vcore vcore 0 {wire_vcore}

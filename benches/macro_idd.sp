@@ -2,7 +2,7 @@
 .param code=16
 
 vsup vdd 0 {vdd}
-xdut vdd 0 vref t0 t1 t2 t3 t4 amitrimref
+xdut vdd 0 vref t0 t1 t2 t3 t4 vdd vref_ok amitrimref
 cload vref 0 20p
 
 .include benches/codes.inc

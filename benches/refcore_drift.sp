@@ -1,7 +1,7 @@
 * refcore alone: vcore over 0 to 70 C by the box method, with the buffer's bias diode on ibias
 vsupply supply 0 {vdd}
 rsupply supply vdd 10
-xcore vdd 0 vcore ibias ready refcore
+xcore vdd 0 vcore ibias ready vdd vref_ok refcore
 
 vbias ibias load 0
 xload load load vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29

@@ -6,7 +6,7 @@ refcore operating point
 * supply through a small source resistance
 vsupply supply 0 {vdd}
 rsupply supply vdd 10
-xcore vdd 0 vcore ibias ready refcore
+xcore vdd 0 vcore ibias ready vdd vref_ok refcore
 
 * buffer bias diode on ibias
 vbias ibias load 0
