@@ -7,8 +7,8 @@ vcore core 0 {vcore}
 rcore core inp {rcore}
 ibias ibias 0 {ibias_na*1n}
 
-* ready high, as once the core runs
-xbuf vdd 0 inp fb out ibias vdd buffer
+* ready and en high, as once the core runs
+xbuf vdd 0 inp fb out ibias vdd vdd buffer
 
 * ladder at mid-scale, its switch tree, and the load
 rtop out tap {rtop}

@@ -19,6 +19,8 @@ set unit {
     rise_diode    {pfet_01v8_lvt 8 10 rise rise vdd}
     rise_out      {pfet_01v8_lvt 8 10 gate_p rise vdd}
     hold          {pfet_01v8_lvt 0.42 8 gate_p ready vdd}
+    nor_p_en      {pfet_01v8 0.42 1 vdd en nor_stack}
+    nor_p_ready   {pfet_01v8 0.42 1 nor_stack ready pull}
     dummy_ploop   {pfet_01v8_lvt 4 2.5 vdd vdd vdd}
     pdiode_high   {pfet_01v8_lvt 4 2.5 stack_p stack_p vdd}
     pdiode_low    {pfet_01v8_lvt 4 2.5 bias_p bias_p stack_p}
@@ -41,6 +43,9 @@ set unit {
     dummy_cascode {nfet_01v8_lvt 6 3 vss vss vss}
     casc_n        {nfet_01v8_lvt 6 3 drain_n load load}
     casc_p        {nfet_01v8_lvt 6 3 drain_p load gate_p}
+    nor_n_en      {nfet_01v8 0.42 1 vss en pull}
+    nor_n_ready   {nfet_01v8 0.42 1 pull ready vss}
+    pull          {nfet_01v8 0.42 4 vss pull out}
 }
 
 # MIM capacitors: side, top plate, bottom plate. The column east of the buses holds them from the
@@ -54,15 +59,16 @@ set capacitors {
     track  {15.6 gate_p vdd}
 }
 
-# Rows from the bottom, in groups whose rows share one channel height
+# Rows from the bottom, in groups whose rows share one channel height. The power-down NOR's nMOS
+# open the pair's row from the west, so that en and ready stop short of the pair's gate tracks.
 set ngroups {
     {{dummy_n tail sink_stack sink_gate sink_stack tail fall_diode fall_rise fall_gate fall_diode dummy_n}}
     {{dummy_n ndiode_low ndiode_high out_n out_n float_n out_n out_n out_n ndiode_high ndiode_low dummy_n}}
-    {{dummy_pair pair_n pair_p pair_p pair_n dummy_pair dummy_cascode casc_n casc_p dummy_cascode}}
+    {{nor_n_en nor_n_ready dummy_pair pair_n pair_p pair_p pair_n dummy_pair dummy_cascode casc_n casc_p dummy_cascode pull}}
 }
 set pgroups {
     {{dummy_ploop pdiode_high pdiode_low out_p out_p float_p out_p out_p out_p pdiode_low pdiode_high dummy_ploop}}
-    {{dummy_load load_diode load_out rise_out rise_diode dummy_load hold}}
+    {{dummy_load load_diode load_out rise_out rise_diode dummy_load hold nor_p_en nor_p_ready}}
     {{dummy_mirror bias source_stack source_gate source_stack bias dummy_mirror}
      {dummy_mirror bias bias dummy_mirror}}
 }
@@ -70,7 +76,7 @@ set pgroups {
 # Buses east of the rows, from the rows outwards; every other net that needs one runs west.
 # The ports on the west edge get the outermost buses there.
 set eastward {gate_n gate_p rise fall inn out}
-set westward {ibias ready inp}
+set westward {ibias ready en inp}
 
 # Drawing
 set gap 0.5
@@ -324,14 +330,20 @@ dict lappend reach inn $inn
 
 # Buses on metal3; the supplies run into their straps, the west ports out to the edge on metal4
 set west [expr {[tcl::mathfunc::min {*}[dict values $bus]] - 1.2}]
+set pins {}
 foreach {net x} $bus {
     set low [expr {[tcl::mathfunc::min {*}[dict get $reach $net]] - 0.3}]
     set high [expr {[tcl::mathfunc::max {*}[dict get $reach $net]] + 0.3}]
     if {$net eq "vss"} {set low $bottom}
     if {$net eq "vdd"} {set high $ceiling}
     if {$net in $westward} {
+        # ready and en reach down to the same channel, so one pin steps below the other
         set low [expr {$low - 1.0}]
+        while {[lsearch -exact [lmap y $pins {expr {abs($y - $low - 0.2) < 1.0}}] 1] >= 0} {
+            set low [expr {$low - 1.0}]
+        }
         set y [expr {$low + 0.2}]
+        lappend pins $y
         square via3 $x $y 0.32
         rect metal4 $west [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
         pin $net metal4 [expr {$west + 0.2}] $y

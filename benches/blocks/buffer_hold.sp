@@ -4,11 +4,11 @@ buffer output pMOS held off by ready during a supply ramp, before the core runs
 .param tramp=100u rtop=2.8meg rbot=7.2meg rtree=1meg
 .csparam tramp={tramp}
 
-* supply ramp with the core still off (no ibias, vcore and ready at 0 V)
+* supply ramp with the core still off (no ibias, vcore and ready at 0 V) and en on the supply
 vsupply vdd 0 pwl(0 0 {tramp} {vdd})
 vcore inp 0 0
 
-xbuf vdd 0 inp fb out ibias 0 buffer
+xbuf vdd 0 inp fb out ibias 0 vdd buffer
 
 * ladder, its switch tree, and the load
 rtop out tap {rtop}

@@ -8,8 +8,8 @@ vsupply vdd 0 {vdd}
 vcore inp 0 {vinp}
 ibias ibias 0 {ibias_na*1n}
 
-* ready high, as once the core runs
-xbuf vdd 0 inp fb drive ibias vdd buffer
+* ready and en high, as once the core runs
+xbuf vdd 0 inp fb drive ibias vdd vdd buffer
 
 * Tian probe between the buffer pin and the loaded output
 vprobe drive out dc 0 ac 1

@@ -8,8 +8,8 @@ vsupply vdd 0 {vdd}
 vcore inp 0 {vinp}
 ibias ibias 0 {ibias_na*1n}
 
-* ready high, as once the core runs
-xbuf vdd 0 inp fb out ibias vdd buffer
+* ready and en high, as once the core runs
+xbuf vdd 0 inp fb out ibias vdd vdd buffer
 
 * ladder, its switch tree, and the load
 rtop out tap {rtop}
@@ -33,9 +33,8 @@ let iout_na = (v(out)/(@rtop[resistance]+@rbot[resistance]) + @iload[dc])*1e9
 let iq_na = idd_na - icore_na - iout_na
 let ifloat_p_na = @m.xbuf.xmfloat_p.msky130_fd_pr__pfet_01v8_lvt[id]*1e9
 let ifloat_n_na = @m.xbuf.xmfloat_n.msky130_fd_pr__nfet_01v8[id]*1e9
-let itail_na = (@m.xbuf.xmpair_n.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xbuf.xmpair_p.msky130_fd_pr__nfet_01v8_lvt[id])*1e9
 let ihold_pa = @m.xbuf.xmhold.msky130_fd_pr__pfet_01v8_lvt[id]*1e12
-print idd_na iq_na iout_na ifloat_p_na ifloat_n_na itail_na ihold_pa
+print idd_na iq_na iout_na ifloat_p_na ifloat_n_na ihold_pa
 
 * Units of an instance array are listed with show, because @ cannot reach a device
 * name that holds brackets. Their currents are in the log, not among the figures.
@@ -43,6 +42,7 @@ set width=240
 show m.xbuf.xmout_p[0].msky130_fd_pr__pfet_01v8_lvt m.xbuf.xmout_p[1].msky130_fd_pr__pfet_01v8_lvt m.xbuf.xmout_p[2].msky130_fd_pr__pfet_01v8_lvt m.xbuf.xmout_p[3].msky130_fd_pr__pfet_01v8_lvt m.xbuf.xmout_p[4].msky130_fd_pr__pfet_01v8_lvt : id
 show m.xbuf.xmout_n[0].msky130_fd_pr__nfet_01v8 m.xbuf.xmout_n[1].msky130_fd_pr__nfet_01v8 m.xbuf.xmout_n[2].msky130_fd_pr__nfet_01v8 m.xbuf.xmout_n[3].msky130_fd_pr__nfet_01v8 m.xbuf.xmout_n[4].msky130_fd_pr__nfet_01v8 : id
 show m.xbuf.xmtail[0].msky130_fd_pr__nfet_01v8 m.xbuf.xmtail[1].msky130_fd_pr__nfet_01v8 : id
+show m.xbuf.xmpair_n[0].msky130_fd_pr__nfet_01v8_lvt m.xbuf.xmpair_n[1].msky130_fd_pr__nfet_01v8_lvt m.xbuf.xmpair_p[0].msky130_fd_pr__nfet_01v8_lvt m.xbuf.xmpair_p[1].msky130_fd_pr__nfet_01v8_lvt : id
 
 * offset and output
 let vout = v(out)

@@ -15,7 +15,7 @@ bbias ibias 0 i = {ibias_na*1n} * (1 - exp(-max(v(ibias), 0)/0.026))
 * ready reaches vdd at trelease after rising for tedge, so the default keeps it high from the start
 bready ready 0 v = v(vdd) * min(max((time - {trelease})/{tedge} + 1, 0), 1)
 
-xbuf vdd 0 inp fb out ibias ready buffer
+xbuf vdd 0 inp fb out ibias ready vdd buffer
 
 * ladder, its switch tree, and the load
 rtop out tap {rtop}

@@ -8,8 +8,8 @@ vsupply vdd 0 {vdd}
 vcore inp 0 {vinp}
 ibias ibias 0 {ibias_na*1n}
 
-* ready high, as once the core runs
-xbuf vdd 0 inp fb out ibias vdd buffer
+* ready and en high, as once the core runs
+xbuf vdd 0 inp fb out ibias vdd vdd buffer
 
 * ladder, its switch tree, load capacitor and the step with 10 ns edges
 rtop out tap {rtop}

@@ -11,6 +11,7 @@ C {ipin.sym} -900 -520 0 0 {name=p4 lab=inn}
 C {opin.sym} -900 -480 0 0 {name=p5 lab=out}
 C {iopin.sym} -900 -440 0 0 {name=p6 lab=ibias}
 C {ipin.sym} -900 -400 0 0 {name=p7 lab=ready}
+C {ipin.sym} -900 -360 0 0 {name=p8 lab=en}
 T {bias mirror} -620 -440 0 0 0.3 0.3 {}
 T {first stage} 160 -440 0 0 0.3 0.3 {}
 T {class-AB output} 700 -440 0 0 0.3 0.3 {}
@@ -268,3 +269,48 @@ T {0.5 pF ties gate_p to vdd and halves what is left
 of the injector's error on either edge. 1 pF did
 better on steps but cost 8 degrees of margin and
 6 us of load-step settling. Bottom plate on vdd} 2780 -450 0 0 0.2 0.2 {}
+
+T {power-down pull} 3100 -440 0 0 0.3 0.3 {}
+T {Pulls out to vss only when en and ready are both low. ready
+alone also falls in a supply sag, and there vref must decay
+through the ladder, so that a brown-out comparator on vref
+never reads a collapsed reference as a healthy supply.
+ready low also holds gate_p at vdd, so the pull never
+fights the output pMOS} 3100 -400 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 3120 -220 0 0 {name=Mnor_p_en L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3140 -250 0 1 {name=l300 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3100 -220 0 0 {name=l301 sig_type=std_logic lab=en}
+C {lab_pin.sym} 3140 -190 0 1 {name=l302 sig_type=std_logic lab=nor_stack}
+C {lab_pin.sym} 3140 -220 0 1 {name=l303 sig_type=std_logic lab=vdd}
+
+C {sky130_fd_pr/pfet_01v8.sym} 3120 -60 0 0 {name=Mnor_p_ready L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3140 -90 0 1 {name=l304 sig_type=std_logic lab=nor_stack}
+C {lab_pin.sym} 3100 -60 0 0 {name=l305 sig_type=std_logic lab=ready}
+C {lab_pin.sym} 3140 -30 0 1 {name=l306 sig_type=std_logic lab=pull}
+C {lab_pin.sym} 3140 -60 0 1 {name=l307 sig_type=std_logic lab=vdd}
+
+C {sky130_fd_pr/nfet_01v8.sym} 3120 140 0 0 {name=Mnor_n_en L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3140 110 0 1 {name=l308 sig_type=std_logic lab=pull}
+C {lab_pin.sym} 3100 140 0 0 {name=l309 sig_type=std_logic lab=en}
+C {lab_pin.sym} 3140 170 0 1 {name=l310 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3140 140 0 1 {name=l311 sig_type=std_logic lab=vss}
+
+C {sky130_fd_pr/nfet_01v8.sym} 3380 140 0 0 {name=Mnor_n_ready L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3400 110 0 1 {name=l312 sig_type=std_logic lab=pull}
+C {lab_pin.sym} 3360 140 0 0 {name=l313 sig_type=std_logic lab=ready}
+C {lab_pin.sym} 3400 170 0 1 {name=l314 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3400 140 0 1 {name=l315 sig_type=std_logic lab=vss}
+T {NOR2 of en and ready, minimum width.
+It drives only the pull's gate, so
+L=1 is for leakage, not speed} 3100 190 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 3640 140 0 0 {name=Mpull L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3660 110 0 1 {name=l316 sig_type=std_logic lab=out}
+C {lab_pin.sym} 3620 140 0 0 {name=l317 sig_type=std_logic lab=pull}
+C {lab_pin.sym} 3660 170 0 1 {name=l318 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3660 140 0 1 {name=l319 sig_type=std_logic lab=vss}
+T {W=0.42 keeps its drain small on out.
+L=4 still takes 20 pF from 1 V below
+10 mV in about 7 us at ss 0 C and 1.5 V,
+and leaks under 2 pA at ff 70 C} 3620 190 0 0 0.2 0.2 {}
