@@ -4,7 +4,7 @@
 .param iload=0
 
 xcore vdd 0 vcore ibias ready vdd vref_ok refcore
-xbuf vdd 0 vcore fb vbuf ibias ready buffer
+xbuf vdd 0 vcore fb vbuf ibias ready vdd buffer
 xladder vdd 0 vref fb t0 t1 t2 t3 t4 ibias vdd ladder
 .include benches/ladder_nodeset_blocks.inc
 .include benches/wires.inc

@@ -82,22 +82,22 @@ C {lab_pin.sym} 780 300 0 0 {name=l40 sig_type=std_logic lab=ready_ramp}
 C {lab_pin.sym} 820 330 0 1 {name=l41 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 300 0 1 {name=l42 sig_type=std_logic lab=vss}
 T {Gate capacitor of about 0.8 pF on ready sets that delay} 860 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -300 0 0 {name=Mlow_sense L=6 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -300 0 0 {name=Mlow_sense L=5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 -330 0 1 {name=ls1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 -300 0 0 {name=ls2 sig_type=std_logic lab=vcore}
 C {lab_pin.sym} 1320 -270 0 1 {name=ls3 sig_type=std_logic lab=supply_ok}
 C {lab_pin.sym} 1320 -300 0 1 {name=ls4 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -150 0 0 {name=Mlow_sink[1:0] L=9 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -150 0 0 {name=Mlow_sink[2:0] L=9 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 -180 0 1 {name=ls5 sig_type=std_logic lab=supply_ok}
 C {lab_pin.sym} 1280 -150 0 0 {name=ls6 sig_type=std_logic lab=ngate}
 C {lab_pin.sym} 1320 -120 0 1 {name=ls7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 -150 0 1 {name=ls8 sig_type=std_logic lab=vss}
 T {Supply-low sense. The lvt pfet from vdd with its gate at vcore must source
-the 2 IP that the sink copies from M1, which it does only while vdd is above
+the 3 IP that the sink copies from M1, which it does only while vdd is above
 vcore + VSG. Small gate, because its channel sits at vdd and couples vcore to
-every supply edge. Two sink units and a 0.84 wide pfet instead of one unit and
-0.42 slew supply_ok twice as fast in a short dip, and L 6 sets the trip about
-10 mV under the old one at ss and 0 C, so the release stays under 1.48 V} 1360 -360 0 0 0.2 0.2 {}
+every supply edge. Three sink units slew supply_ok three times as fast as one
+in a short dip, and L 5 puts the trip near 1.41 V at ss and 0 C, so that the
+release stays under 1.48 V in every mismatch sample} 1360 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -300 0 0 {name=Mlow_up L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1720 -330 0 1 {name=ls9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1680 -300 0 0 {name=ls10 sig_type=std_logic lab=supply_ok}
@@ -128,14 +128,14 @@ C {lab_pin.sym} 1320 20 0 1 {name=lp1 sig_type=std_logic lab=supply_ok}
 C {lab_pin.sym} 1280 50 0 0 {name=lp2 sig_type=std_logic lab=supply_low}
 C {lab_pin.sym} 1320 80 0 1 {name=lp3 sig_type=std_logic lab=hysteresis}
 C {lab_pin.sym} 1320 50 0 1 {name=lp4 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 250 0 0 {name=Mlow_extra[1:0] L=9 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 250 0 0 {name=Mlow_extra L=15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 220 0 1 {name=lp5 sig_type=std_logic lab=hysteresis}
 C {lab_pin.sym} 1280 250 0 0 {name=lp6 sig_type=std_logic lab=ngate}
 C {lab_pin.sym} 1320 280 0 1 {name=lp7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 250 0 1 {name=lp8 sig_type=std_logic lab=vss}
-T {Hysteresis. Once the sense trips, two more sink units join,
-so the pfet must carry twice the current before it lets go:
-the release sits about n VT ln 2, 25 mV, above the trip} 1360 0 0 0 0.2 0.2 {}
+T {Hysteresis. Once the sense trips, a fourth sink unit at L 15 (about 0.6 IP)
+joins, so the pfet must carry a fifth more before it lets go: about 23 mV
+between trip and release at ss, 0 C and at ff, 70 C} 1360 0 0 0 0.2 0.2 {}
 T {power-down} 2200 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 -600 0 0 {name=Men_up L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 -630 0 1 {name=lp9 sig_type=std_logic lab=vdd}
@@ -205,41 +205,26 @@ C {lab_pin.sym} 3020 -150 0 1 {name=lp52 sig_type=std_logic lab=vss}
 T {drives the buffer's hold and pull and the top's wiring, about 0.1 pF.
 The hold, the pull and the flag's delay all take this one ready} 3060 -340 0 0 0.2 0.2 {}
 T {vref_ok} 3800 -700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3800 -600 0 0 {name=Mok_charge1 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3820 -630 0 1 {name=lp53 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3780 -600 0 0 {name=lp54 sig_type=std_logic lab=pgate}
-C {lab_pin.sym} 3820 -570 0 1 {name=lp55 sig_type=std_logic lab=ok1}
-C {lab_pin.sym} 3820 -600 0 1 {name=lp56 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 3800 -450 0 0 {name=Mok_charge2 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3820 -480 0 1 {name=lp57 sig_type=std_logic lab=ok1}
-C {lab_pin.sym} 3780 -450 0 0 {name=lp58 sig_type=std_logic lab=pgate}
-C {lab_pin.sym} 3820 -420 0 1 {name=lp59 sig_type=std_logic lab=ok2}
-C {lab_pin.sym} 3820 -450 0 1 {name=lp60 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 3800 -300 0 0 {name=Mok_charge3 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3820 -330 0 1 {name=lp61 sig_type=std_logic lab=ok2}
-C {lab_pin.sym} 3780 -300 0 0 {name=lp62 sig_type=std_logic lab=pgate}
-C {lab_pin.sym} 3820 -270 0 1 {name=lp63 sig_type=std_logic lab=ok3}
-C {lab_pin.sym} 3820 -300 0 1 {name=lp64 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 3800 -150 0 0 {name=Mok_charge4 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3820 -180 0 1 {name=lp65 sig_type=std_logic lab=ok3}
-C {lab_pin.sym} 3780 -150 0 0 {name=lp66 sig_type=std_logic lab=pgate}
-C {lab_pin.sym} 3820 -120 0 1 {name=lp67 sig_type=std_logic lab=ok_ramp}
-C {lab_pin.sym} 3820 -150 0 1 {name=lp68 sig_type=std_logic lab=vdd}
-T {Four 0.42/20 in series, about 3 nA from the mirror gate. Narrow pfets
-sit in a low-threshold bin, so one alone would give 14 nA} 3860 -640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3800 -600 0 0 {name=Mok_charge[7:0] L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3820 -630 0 1 {name=lq1 sig_type=std_logic lab=vdd,ok7,ok6,ok5,ok4,ok3,ok2,ok1}
+C {lab_pin.sym} 3780 -600 0 0 {name=lq2 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 3820 -570 0 1 {name=lq3 sig_type=std_logic lab=ok7,ok6,ok5,ok4,ok3,ok2,ok1,ok_ramp}
+C {lab_pin.sym} 3820 -600 0 1 {name=lq4 sig_type=std_logic lab=vdd}
+T {Eight 0.42/20 in series, a few nA from the mirror gate. Narrow pfets
+sit in a low-threshold bin, so one alone would give about 14 nA} 3860 -640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3800 0 0 0 {name=Mok_reset L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3820 -30 0 1 {name=lp69 sig_type=std_logic lab=ok_ramp}
 C {lab_pin.sym} 3780 0 0 0 {name=lp70 sig_type=std_logic lab=ready_n}
 C {lab_pin.sym} 3820 30 0 1 {name=lp71 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3820 0 0 1 {name=lp72 sig_type=std_logic lab=vss}
 T {holds ok_ramp at zero while ready is low} 3860 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3800 150 0 0 {name=Mok_cap L=15 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3800 150 0 0 {name=Mok_cap L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3820 120 0 1 {name=lp73 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3780 150 0 0 {name=lp74 sig_type=std_logic lab=ok_ramp}
 C {lab_pin.sym} 3820 180 0 1 {name=lp75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3820 150 0 1 {name=lp76 sig_type=std_logic lab=vss}
-T {Gate capacitor of about 1.9 pF. With the stack's 3 nA ok_ramp reaches
-mid-rail some 500 us after ready, longer than the buffer needs to slew
+T {Gate capacitor of about 3.4 pF. ok_ramp reaches the inverter's threshold
+several hundred us after ready, longer than the buffer needs to slew
 and settle once the hold lets go} 3860 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3800 300 0 0 {name=Mok_n_up L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3820 270 0 1 {name=lp77 sig_type=std_logic lab=vdd}

@@ -4,7 +4,7 @@
 vsupply vdd 0 {vdd}
 vinp inp 0 0.75
 ibias ibias 0 80n
-xbuf vdd 0 inp fb vref ibias vdd buffer
+xbuf vdd 0 inp fb vref ibias vdd vdd buffer
 xladder vdd 0 vref fb t0 t1 t2 t3 t4 ibias vdd ladder
 .include benches/ladder_nodeset_blocks.inc
 .include benches/wires.inc
