@@ -22,7 +22,6 @@ set unit {
     mb  {n 4 9 ibias ngate vss}
     ms1 {n 4 9 s1 ngate vss}
     ms2 {n 4 9 s2 ngate vss}
-    mlow_sink {n 4 9 supply_ok ngate vss}
     m4  {n 2.1 9 a a vr2}
     dr  {n 1.2 10 vss vss vss}
     D   {n 2 5 vss vss vss}
@@ -42,25 +41,69 @@ set readyup {0.42 20}
 set readydown {1 1}
 set delay {10 10}
 set kick {14 14}
-set lowsense {0.42 8}
+set lowsense {0.84 6}
+set lowsink {4 9}
 set lowswitch {0.42 2}
 set lowdown {0.42 8}
 set lowclear {1 1}
+set lowhold {1 1}
+
+# Power-down, ready squared up and the vref_ok flag
+set enable {0.42 0.5}
+set kickoff {0.42 1}
+set injectoff {1 1}
+set mirroroff {0.42 4}
+set readyoff {1 1}
+set readyinput {0.42 4}
+set readyoutup {0.84 0.5}
+set readyoutdown {0.42 0.5}
+set flagcharge {0.42 20}
+set flagreset {0.42 1}
+set flagcap {15 15}
+set flaginput {0.42 4}
+set flagup {0.84 0.5}
+set flagdown {0.42 0.5}
 foreach {name model size nets} {
     msu1 p pullup {pull1 vcore vdd}
     msu2 p pullup {pull2 vcore pull1}
     msu3 p pullup {pull3 vcore pull2}
     msu4 p pullup {kick vcore pull3}
-    mrp p readyup {ready pgate vdd}
+    mrp p readyup {ready_ramp pgate vdd}
     mlow_sense l lowsense {vdd vcore supply_ok}
     mlow_up l lowswitch {supply_low supply_ok vdd}
     msv n sense {kick vcore sense}
     msd n sink {sense ngate vss}
-    msi n injector {pgate kick vss}
-    mrn n readydown {ready kick vss}
-    mrc n delay {vss ready vss}
+    msi n injector {pgate kick inject}
+    mrn n readydown {ready_ramp kick vss}
+    mrc n delay {vss ready_ramp vss}
+    mlow_sink n lowsink {supply_ok ngate vss}
+    mlow_extra n lowsink {hysteresis ngate vss}
+    mlow_hold n lowhold {supply_ok supply_low hysteresis}
     mlow_down n lowdown {supply_low supply_ok vss}
-    mlow_clear n lowclear {ready supply_low vss}
+    mlow_clear n lowclear {ready_ramp supply_low vss}
+    men_up p enable {vdd en enb}
+    men_down n enable {enb en vss}
+    mkick_off p kickoff {vdd en kick}
+    minj_en n injectoff {inject en vss}
+    mpgate_off p mirroroff {vdd en pgate}
+    mngate_off n mirroroff {ngate enb vss}
+    mready_off n readyoff {ready_ramp enb vss}
+    mready_n_up p readyinput {vdd ready_ramp ready_n}
+    mready_n_down n readyinput {ready_n ready_ramp vss}
+    mready_up p readyoutup {vdd ready_n ready}
+    mready_down n readyoutdown {ready ready_n vss}
+    mok_charge1 p flagcharge {ok1 pgate vdd}
+    mok_charge2 p flagcharge {ok2 pgate ok1}
+    mok_charge3 p flagcharge {ok3 pgate ok2}
+    mok_charge4 p flagcharge {ok_ramp pgate ok3}
+    mok_reset n flagreset {ok_ramp ready_n vss}
+    mok_cap n flagcap {vss ok_ramp vss}
+    mok_n_up p flaginput {vdd ok_ramp ok_n}
+    mok_n_down n flaginput {ok_n ok_ramp vss}
+    mflag_up_en p flagup {vdd enb flag}
+    mflag_up_ok p flagup {flag ok_n vref_ok}
+    mflag_down_ok n flagdown {vref_ok ok_n vss}
+    mflag_down_en n flagdown {vref_ok enb vss}
 } {
     dict set unit $name [concat $model [set $size] $nets]
 }
@@ -86,12 +129,21 @@ lappend array [split DDDDDDDD ""]
 # Rows beside the array, from the bottom, and the pMOS rows
 set sinks {dn mb ms1 mb mb ms2 mb msd dn}
 set mirror_n {{dn m2u m2l m2u m1 m2u m2l m2u dn} {dn m2u m2u m2u m2u dn}}
-set startup_n {mlow_sink mlow_down mlow_clear msv mrn msi mrc}
+set startup_n {mlow_down mlow_hold mlow_sink mlow_sink mlow_extra mlow_extra mlow_clear}
+# msv ends the start-up row so that vcore's track in the last channel clears the control row's nets
+set startup_caps {mrc mok_cap msv}
+set control_n {men_down mngate_off mready_off mready_n_down mready_down mok_reset mok_n_down
+    mflag_down_ok mflag_down_en mrn msi minj_en}
 set startup_p {mlow_sense mlow_up mrp msu4 msu3 msu2 msu1}
 set mirror_p {{dp mp4 mp2 mp6 mp1 mp4 dp} {dp mp4 mp1 mp7 mp2 mp4 dp}}
+set control_p {men_up mkick_off mpgate_off mready_n_up mready_up mok_n_up mflag_up_en mflag_up_ok
+    mok_charge4 mok_charge3 mok_charge2 mok_charge1}
 
-# Buses on metal3: west of the block for the rows beside the array, east of the array for its nets
-set west {pgate ngate m2mid vr1 sense kick ready supply_low supply_ok}
+# Buses on metal3: west of the block for the rows beside the array, east of the array for its nets.
+# supply_ok takes the innermost bus and so the shortest tracks, since its capacitance slows the sense
+# in a short supply dip.
+set west {supply_ok pgate ngate m2mid vr1 sense kick ready_ramp supply_low
+    en ok_ramp vref_ok enb ready_n ready ok_n}
 set east {vcore a b s1 s2}
 
 # Drawing
@@ -330,7 +382,7 @@ set reach {}
 set serial 0
 
 # nMOS in one p-tap ring: the resistor row, then the sinks and the mirror rows beside the array,
-# then the start-up row and the kick capacitor
+# then the start-up row with its capacitors at the east end and the control row over its west part
 set supply vss
 set diff psd
 set contact psc
@@ -340,17 +392,24 @@ lassign [level [list 0 $sinks $xarray [lindex $array 0]] $gates $top [list -2.4 
 foreach names $mirror_n {
     lassign [level [list 0 $names] $west_gates $west_top [list -2.4 $westend]] base west_top west_gates
 }
-lassign [level [list 0 $startup_n] $west_gates $west_top [list -2.4 $westend]] base west_top west_gates
-
-# Kick capacitor beside the start-up row: bottom plate up on metal3 to the kick track above,
-# top plate up on metal4 to the n-tap ring (vdd)
-set xkick [expr {[width $startup_n] + 2.0}]
+set xcaps [expr {$beside - [width $startup_caps]}]
+if {max([width $startup_n], [width $control_n]) + 2.0 > $xcaps} {
+    error "refcore: the start-up rows run into their capacitors"
+}
+lassign [level [list 0 $startup_n $xcaps $startup_caps] $west_gates $west_top [list -2.4 $westend]] \
+    base west_top west_gates caps_top caps_gates
 set ykick $base
+lassign [level [list 0 $control_n] $west_gates $west_top [list -2.4 [expr {[width $control_n] + 0.79}]]] \
+    base west_top west_gates
+
+# Kick capacitor over the flag's gate capacitor, since the two do not fit side by side: bottom plate
+# up on metal3 to the kick track above, top plate up on metal4 to the n-tap ring (vdd)
+set xkick [expr {$xcaps + [lindex [columns $startup_caps] [lsearch $startup_caps mok_cap]]}]
 box [um $xkick] [um $ykick] [um $xkick] [um $ykick]
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 ck w [lindex $kick 0] l [lindex $kick 1]
 set side [expr {[lindex $kick 1] + 0.4}]
-set west_top [expr {max($west_top, $ykick + $side)}]
-lappend west_gates [list kick [expr {$xkick + $side + 1.2}] [expr {$ykick + $side - 0.2}] m3]
+set caps_top [expr {max($caps_top, $ykick + $side)}]
+lappend caps_gates [list kick [expr {$xkick + $side + 1.2}] [expr {$ykick + $side - 0.2}] m3]
 
 # The array: every channel inside it gets the same tracks, so that its rows keep one pitch
 set least 0
@@ -363,10 +422,11 @@ foreach names [lrange $array 1 end] {
     lassign [level [list $xarray $names] $east_gates $east_top [list $eastbegin $right] {} $least] \
         base east_top east_gates
 }
-set ceiling [level {} [concat $west_gates $east_gates] [expr {max($west_top, $east_top)}] {} {vcore ready}]
+set ceiling [level {} [concat $west_gates $caps_gates $east_gates] \
+    [expr {max($west_top, $caps_top, $east_top)}] {} vcore]
 tapring psd psc -2.4 0 $right [expr {$ceiling + 0.9}]
 
-# pMOS in one n-well with its n-tap ring: the start-up row, then the mirror
+# pMOS in one n-well with its n-tap ring: the start-up row, the mirror, then the control row
 set supply vdd
 set diff nsd
 set contact nsc
@@ -375,7 +435,8 @@ lassign [level [list 0 $startup_p] {} [expr {$well + 1.3}] {}] base top gates
 foreach names $mirror_p {
     lassign [level [list 0 $names] $gates $top [list -2.4 $right]] base top gates
 }
-set ceiling [level {} $gates $top {}]
+lassign [level [list 0 $control_p] $gates $top [list -2.4 $right] {ready vref_ok}] base top gates
+set ceiling [level {} $gates $top {} en]
 tapring nsd nsc -2.4 [expr {$well + 0.4}] $right [expr {$ceiling + 0.9}]
 rect nwell -2.8 $well $edge [expr {$ceiling + 1.3}]
 
