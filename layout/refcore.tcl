@@ -41,8 +41,9 @@ set readyup {0.42 20}
 set readydown {1 1}
 set delay {10 10}
 set kick {14 14}
-set lowsense {0.84 6}
+set lowsense {0.84 5}
 set lowsink {4 9}
+set lowextra {4 15}
 set lowswitch {0.42 2}
 set lowdown {0.42 8}
 set lowclear {1 1}
@@ -57,9 +58,10 @@ set readyoff {1 1}
 set readyinput {0.42 4}
 set readyoutup {0.84 0.5}
 set readyoutdown {0.42 0.5}
-set flagcharge {0.42 20}
+set flagsink {1 20}
 set flagreset {0.42 1}
-set flagcap {15 15}
+set flagsquare {0.42 0.5}
+set flagcap {12 12}
 set flaginput {0.42 4}
 set flagup {0.84 0.5}
 set flagdown {0.42 0.5}
@@ -77,7 +79,7 @@ foreach {name model size nets} {
     mrn n readydown {ready_ramp kick vss}
     mrc n delay {vss ready_ramp vss}
     mlow_sink n lowsink {supply_ok ngate vss}
-    mlow_extra n lowsink {hysteresis ngate vss}
+    mlow_extra n lowextra {hysteresis ngate vss}
     mlow_hold n lowhold {supply_ok supply_low hysteresis}
     mlow_down n lowdown {supply_low supply_ok vss}
     mlow_clear n lowclear {ready_ramp supply_low vss}
@@ -92,17 +94,16 @@ foreach {name model size nets} {
     mready_n_down n readyinput {ready_n ready_ramp vss}
     mready_up p readyoutup {vdd ready_n ready}
     mready_down n readyoutdown {ready ready_n vss}
-    mok_charge1 p flagcharge {ok1 pgate vdd}
-    mok_charge2 p flagcharge {ok2 pgate ok1}
-    mok_charge3 p flagcharge {ok3 pgate ok2}
-    mok_charge4 p flagcharge {ok_ramp pgate ok3}
-    mok_reset n flagreset {ok_ramp ready_n vss}
+    mok_sink n flagsink {ok_ramp ngate vss}
+    mok_reset p flagreset {vdd ready ok_ramp}
     mok_cap n flagcap {vss ok_ramp vss}
-    mok_n_up p flaginput {vdd ok_ramp ok_n}
-    mok_n_down n flaginput {ok_n ok_ramp vss}
+    mok_n_up p flaginput {vdd ok_ramp settled}
+    mok_n_down n flaginput {settled ok_ramp vss}
+    mok_p_up p flagsquare {vdd settled unsettled}
+    mok_p_down n flagsquare {unsettled settled vss}
     mflag_up_en p flagup {vdd enb flag}
-    mflag_up_ok p flagup {flag ok_n vref_ok}
-    mflag_down_ok n flagdown {vref_ok ok_n vss}
+    mflag_up_ok p flagup {flag unsettled vref_ok}
+    mflag_down_ok n flagdown {vref_ok unsettled vss}
     mflag_down_en n flagdown {vref_ok enb vss}
 } {
     dict set unit $name [concat $model [set $size] $nets]
@@ -128,22 +129,22 @@ lappend array [split DDDDDDDD ""]
 
 # Rows beside the array, from the bottom, and the pMOS rows
 set sinks {dn mb ms1 mb mb ms2 mb msd dn}
-set mirror_n {{dn m2u m2l m2u m1 m2u m2l m2u dn} {dn m2u m2u m2u m2u dn}}
-set startup_n {mlow_down mlow_hold mlow_sink mlow_sink mlow_extra mlow_extra mlow_clear}
+set mirror_n {{dn m2u m2l m2u m1 m2u m2l m2u dn} {dn m2u m2u m2u m2u dn mok_sink}}
+set startup_n {mlow_down mlow_hold mlow_sink mlow_sink mlow_sink mlow_extra mlow_clear}
 # msv ends the start-up row so that vcore's track in the last channel clears the control row's nets
 set startup_caps {mrc mok_cap msv}
-set control_n {men_down mngate_off mready_off mready_n_down mready_down mok_reset mok_n_down
+set control_n {men_down mngate_off mready_off mready_n_down mready_down mok_n_down mok_p_down
     mflag_down_ok mflag_down_en mrn msi minj_en}
 set startup_p {mlow_sense mlow_up mrp msu4 msu3 msu2 msu1}
 set mirror_p {{dp mp4 mp2 mp6 mp1 mp4 dp} {dp mp4 mp1 mp7 mp2 mp4 dp}}
-set control_p {men_up mkick_off mpgate_off mready_n_up mready_up mok_n_up mflag_up_en mflag_up_ok
-    mok_charge4 mok_charge3 mok_charge2 mok_charge1}
+set control_p {men_up mkick_off mpgate_off mready_n_up mready_up mok_reset mok_n_up mok_p_up mflag_up_en
+    mflag_up_ok}
 
 # Buses on metal3: west of the block for the rows beside the array, east of the array for its nets.
 # supply_ok takes the innermost bus and so the shortest tracks, since its capacitance slows the sense
 # in a short supply dip.
 set west {supply_ok pgate ngate m2mid vr1 sense kick ready_ramp supply_low
-    en ok_ramp vref_ok enb ready_n ready ok_n}
+    en ok_ramp vref_ok enb ready_n ready settled unsettled}
 set east {vcore a b s1 s2}
 
 # Drawing

@@ -205,57 +205,67 @@ C {lab_pin.sym} 3020 -150 0 1 {name=lp52 sig_type=std_logic lab=vss}
 T {drives the buffer's hold and pull and the top's wiring, about 0.1 pF.
 The hold, the pull and the flag's delay all take this one ready} 3060 -340 0 0 0.2 0.2 {}
 T {vref_ok} 3800 -700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3800 -600 0 0 {name=Mok_charge[7:0] L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3820 -630 0 1 {name=lq1 sig_type=std_logic lab=vdd,ok7,ok6,ok5,ok4,ok3,ok2,ok1}
-C {lab_pin.sym} 3780 -600 0 0 {name=lq2 sig_type=std_logic lab=pgate}
-C {lab_pin.sym} 3820 -570 0 1 {name=lq3 sig_type=std_logic lab=ok7,ok6,ok5,ok4,ok3,ok2,ok1,ok_ramp}
-C {lab_pin.sym} 3820 -600 0 1 {name=lq4 sig_type=std_logic lab=vdd}
-T {Eight 0.42/20 in series, a few nA from the mirror gate. Narrow pfets
-sit in a low-threshold bin, so one alone would give about 14 nA} 3860 -640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3800 0 0 0 {name=Mok_reset L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3820 -30 0 1 {name=lp69 sig_type=std_logic lab=ok_ramp}
-C {lab_pin.sym} 3780 0 0 0 {name=lp70 sig_type=std_logic lab=ready_n}
-C {lab_pin.sym} 3820 30 0 1 {name=lp71 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3820 0 0 1 {name=lp72 sig_type=std_logic lab=vss}
-T {holds ok_ramp at zero while ready is low} 3860 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3800 150 0 0 {name=Mok_cap L=20 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3820 120 0 1 {name=lp73 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3780 150 0 0 {name=lp74 sig_type=std_logic lab=ok_ramp}
-C {lab_pin.sym} 3820 180 0 1 {name=lp75 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3820 150 0 1 {name=lp76 sig_type=std_logic lab=vss}
-T {Gate capacitor of about 3.4 pF. ok_ramp reaches the inverter's threshold
-several hundred us after ready, longer than the buffer needs to slew
-and settle once the hold lets go} 3860 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3800 -450 0 0 {name=Mok_sink L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3820 -480 0 1 {name=lp53 sig_type=std_logic lab=ok_ramp}
+C {lab_pin.sym} 3780 -450 0 0 {name=lp54 sig_type=std_logic lab=ngate}
+C {lab_pin.sym} 3820 -420 0 1 {name=lp55 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3820 -450 0 1 {name=lp56 sig_type=std_logic lab=vss}
+T {Discharges ok_ramp at about IP/10 once ready is high. W 1 keeps it in the wide bin;
+a narrow nfet sits 0.12 V higher in threshold and would give a few tens of pA} 3860 -490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3800 0 0 0 {name=Mok_reset L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3820 -30 0 1 {name=lp57 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3780 0 0 0 {name=lp58 sig_type=std_logic lab=ready}
+C {lab_pin.sym} 3820 30 0 1 {name=lp59 sig_type=std_logic lab=ok_ramp}
+C {lab_pin.sym} 3820 0 0 1 {name=lp60 sig_type=std_logic lab=vdd}
+T {holds ok_ramp at vdd while ready is low} 3860 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3800 150 0 0 {name=Mok_cap L=12 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3820 120 0 1 {name=lp61 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3780 150 0 0 {name=lp62 sig_type=std_logic lab=ok_ramp}
+C {lab_pin.sym} 3820 180 0 1 {name=lp63 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3820 150 0 1 {name=lp64 sig_type=std_logic lab=vss}
+T {Gate capacitor of about 1.2 pF, in inversion over the whole swing from vdd.
+The sink takes it to the inverter's threshold some 500 us after ready rises,
+longer than the buffer needs to slew and settle once the hold lets go} 3860 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3800 300 0 0 {name=Mok_n_up L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3820 270 0 1 {name=lp77 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3780 300 0 0 {name=lp78 sig_type=std_logic lab=ok_ramp}
-C {lab_pin.sym} 3820 330 0 1 {name=lp79 sig_type=std_logic lab=ok_n}
-C {lab_pin.sym} 3820 300 0 1 {name=lp80 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3820 270 0 1 {name=lp65 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3780 300 0 0 {name=lp66 sig_type=std_logic lab=ok_ramp}
+C {lab_pin.sym} 3820 330 0 1 {name=lp67 sig_type=std_logic lab=settled}
+C {lab_pin.sym} 3820 300 0 1 {name=lp68 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 3800 450 0 0 {name=Mok_n_down L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3820 420 0 1 {name=lp81 sig_type=std_logic lab=ok_n}
-C {lab_pin.sym} 3780 450 0 0 {name=lp82 sig_type=std_logic lab=ok_ramp}
-C {lab_pin.sym} 3820 480 0 1 {name=lp83 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3820 450 0 1 {name=lp84 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3820 420 0 1 {name=lp69 sig_type=std_logic lab=settled}
+C {lab_pin.sym} 3780 450 0 0 {name=lp70 sig_type=std_logic lab=ok_ramp}
+C {lab_pin.sym} 3820 480 0 1 {name=lp71 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3820 450 0 1 {name=lp72 sig_type=std_logic lab=vss}
 T {long, as the first ready inverter, for a slow input} 3860 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3800 600 0 0 {name=Mok_p_up L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3820 570 0 1 {name=lp73 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3780 600 0 0 {name=lp74 sig_type=std_logic lab=settled}
+C {lab_pin.sym} 3820 630 0 1 {name=lp75 sig_type=std_logic lab=unsettled}
+C {lab_pin.sym} 3820 600 0 1 {name=lp76 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3800 750 0 0 {name=Mok_p_down L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3820 720 0 1 {name=lp77 sig_type=std_logic lab=unsettled}
+C {lab_pin.sym} 3780 750 0 0 {name=lp78 sig_type=std_logic lab=settled}
+C {lab_pin.sym} 3820 780 0 1 {name=lp79 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3820 750 0 1 {name=lp80 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 4600 -600 0 0 {name=Mflag_up_en L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4620 -630 0 1 {name=lp85 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4580 -600 0 0 {name=lp86 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 4620 -570 0 1 {name=lp87 sig_type=std_logic lab=flag}
-C {lab_pin.sym} 4620 -600 0 1 {name=lp88 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4620 -630 0 1 {name=lp81 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4580 -600 0 0 {name=lp82 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 4620 -570 0 1 {name=lp83 sig_type=std_logic lab=flag}
+C {lab_pin.sym} 4620 -600 0 1 {name=lp84 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 4600 -450 0 0 {name=Mflag_up_ok L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4620 -480 0 1 {name=lp89 sig_type=std_logic lab=flag}
-C {lab_pin.sym} 4580 -450 0 0 {name=lp90 sig_type=std_logic lab=ok_n}
-C {lab_pin.sym} 4620 -420 0 1 {name=lp91 sig_type=std_logic lab=vref_ok}
-C {lab_pin.sym} 4620 -450 0 1 {name=lp92 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4620 -480 0 1 {name=lp85 sig_type=std_logic lab=flag}
+C {lab_pin.sym} 4580 -450 0 0 {name=lp86 sig_type=std_logic lab=unsettled}
+C {lab_pin.sym} 4620 -420 0 1 {name=lp87 sig_type=std_logic lab=vref_ok}
+C {lab_pin.sym} 4620 -450 0 1 {name=lp88 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 4600 -300 0 0 {name=Mflag_down_ok L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4620 -330 0 1 {name=lp93 sig_type=std_logic lab=vref_ok}
-C {lab_pin.sym} 4580 -300 0 0 {name=lp94 sig_type=std_logic lab=ok_n}
-C {lab_pin.sym} 4620 -270 0 1 {name=lp95 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4620 -300 0 1 {name=lp96 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4620 -330 0 1 {name=lp89 sig_type=std_logic lab=vref_ok}
+C {lab_pin.sym} 4580 -300 0 0 {name=lp90 sig_type=std_logic lab=unsettled}
+C {lab_pin.sym} 4620 -270 0 1 {name=lp91 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4620 -300 0 1 {name=lp92 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 4600 -150 0 0 {name=Mflag_down_en L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4620 -180 0 1 {name=lp97 sig_type=std_logic lab=vref_ok}
-C {lab_pin.sym} 4580 -150 0 0 {name=lp98 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 4620 -120 0 1 {name=lp99 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4620 -150 0 1 {name=lp100 sig_type=std_logic lab=vss}
-T {NOR of ok_n and enb drives the pin. en reaches it through one inverter,
+C {lab_pin.sym} 4620 -180 0 1 {name=lp93 sig_type=std_logic lab=vref_ok}
+C {lab_pin.sym} 4580 -150 0 0 {name=lp94 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 4620 -120 0 1 {name=lp95 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4620 -150 0 1 {name=lp96 sig_type=std_logic lab=vss}
+T {NOR of unsettled and enb drives the pin. en reaches it through one inverter,
 so the flag falls before the power-down pull moves vref} 4660 -640 0 0 0.2 0.2 {}
