@@ -43,7 +43,7 @@ set delay {10 10}
 set kick {14 14}
 set lowsense {0.84 5}
 set lowsink {4 9}
-set lowextra {4 15}
+set lowextra {4 18}
 set lowswitch {0.42 2}
 set lowdown {0.42 8}
 set lowclear {1 1}

@@ -128,13 +128,13 @@ C {lab_pin.sym} 1320 20 0 1 {name=lp1 sig_type=std_logic lab=supply_ok}
 C {lab_pin.sym} 1280 50 0 0 {name=lp2 sig_type=std_logic lab=supply_low}
 C {lab_pin.sym} 1320 80 0 1 {name=lp3 sig_type=std_logic lab=hysteresis}
 C {lab_pin.sym} 1320 50 0 1 {name=lp4 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 250 0 0 {name=Mlow_extra L=15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 250 0 0 {name=Mlow_extra L=18 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 220 0 1 {name=lp5 sig_type=std_logic lab=hysteresis}
 C {lab_pin.sym} 1280 250 0 0 {name=lp6 sig_type=std_logic lab=ngate}
 C {lab_pin.sym} 1320 280 0 1 {name=lp7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 250 0 1 {name=lp8 sig_type=std_logic lab=vss}
-T {Hysteresis. Once the sense trips, a fourth sink unit at L 15 (about 0.6 IP)
-joins, so the pfet must carry a fifth more before it lets go: about 23 mV
+T {Hysteresis. Once the sense trips, a fourth sink unit at L 18 (about 0.5 IP)
+joins, so the pfet must carry a sixth more before it lets go: about 25 mV
 between trip and release at ss, 0 C and at ff, 70 C} 1360 0 0 0 0.2 0.2 {}
 T {power-down} 2200 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 -600 0 0 {name=Men_up L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
