@@ -19,5 +19,9 @@ if settle_us lt 0
 end
 let vfinal = v_end
 print droop_mv settle_us vfinal
+
+* vref_ok is a power-good flag and stays up through a load step
+let flag_up = vecmin(v(vref_ok) / v(vdd))
+print flag_up
 .endc
 .end

@@ -51,5 +51,22 @@ meas tran supply avg i(vsup) from=300u to=400u
 .include benches/regulation.inc
 let current_ua = -supply * 1e6
 print current_ua
+
+* supply current 1 ms after en falls, with the pins open and then driven to code 16
+alterparam en_at=100u
+alterparam en_width=2m
+reset
+.include benches/op.inc
+tran 1u 1.2m 0 5u
+meas tran down_open avg i(vsup) from=1.1m to=1.2m
+alterparam rpin=10k
+reset
+.include benches/op.inc
+tran 1u 1.2m 0 5u
+meas tran down_driven avg i(vsup) from=1.1m to=1.2m
+let powerdown_open_na = -down_open * 1e9
+let powerdown_driven_na = -down_driven * 1e9
+let powerdown_na = (powerdown_open_na + powerdown_driven_na + abs(powerdown_open_na - powerdown_driven_na)) / 2
+print powerdown_open_na powerdown_driven_na powerdown_na
 .endc
 .end

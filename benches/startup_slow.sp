@@ -18,5 +18,15 @@ meas tran vcore_end avg v(xdut.vcore) from=115m to=120m
 meas tran vpeak max v(vref)
 let peak_ratio = vpeak / $startup_trimmed
 print error_pct vcore_end peak_ratio
+
+* vref_ok over the whole ramp
+set flag_trimmed = $startup_trimmed
+set flag_from = 0
+set flag_to = 120m
+.include benches/flag.inc
+let flag_excess = v(vref_ok) - v(vdd) / 2
+meas tran t_flag when flag_excess=0 rise=last
+let flag_rise_ms = t_flag * 1e3
+print flag_violation_us flag_rise_ms
 .endc
 .end
