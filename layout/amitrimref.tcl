@@ -11,15 +11,22 @@ foreach block $blocks {gds read $out/$block.gds}
 
 # Nets between the blocks and the pins that each joins. A gap's trunks are taken in this order
 # from the buffer outwards; in a channel the shielded nets lie furthest from the blocks.
+# The buffer has its en pin just above inp, so en takes the trunk nearest the buffer and crosses
+# vcore's short entry once, rather than running beside vcore across the gap.
 set nets {
-    vcore {refcore.vcore buffer.inp}
-    ready {refcore.ready buffer.ready}
-    vref  {buffer.out ladder.top}
-    fb    {buffer.inn ladder.fb}
-    ibias {refcore.ibias buffer.ibias ladder.ibias}
+    en      {refcore.en buffer.en ladder.en}
+    vcore   {refcore.vcore buffer.inp}
+    ready   {refcore.ready buffer.ready}
+    vref    {buffer.out ladder.top}
+    fb      {buffer.inn ladder.fb}
+    ibias   {refcore.ibias buffer.ibias ladder.ibias}
+    vref_ok {refcore.vref_ok}
 }
 set shielded {vcore fb}
-set codes {t0 t1 t2 t3 t4}
+
+# Macro pins, inputs at the east edge and outputs at the bottom
+set inputs {t0 t1 t2 t3 t4 en}
+set outputs {vref vref_ok}
 
 # Sizes
 set ring 3.0
@@ -88,9 +95,9 @@ proc microns {values} {lmap value $values {expr {double($value) / $::scale}}}
 set outline {}
 set pins {}
 set ports {
-    refcore {vdd vss vcore ibias ready}
-    buffer {vdd vss inp inn out ibias ready}
-    ladder {vdd vss top fb t0 t1 t2 t3 t4 ibias}
+    refcore {vdd vss vcore ibias ready en vref_ok}
+    buffer {vdd vss inp inn out ibias ready en}
+    ladder {vdd vss top fb t0 t1 t2 t3 t4 ibias en}
 }
 foreach block $blocks {
     load $block
@@ -152,7 +159,8 @@ lassign [frame refcore] left bottom right top
 lassign [middle buffer.inp] - target
 dict set place refcore [list 0 [expr {$x - $left < $right - $x}] [expr {abs($top + $bottom - $y - $target) < abs($y - $target)}]]
 
-# Each pin's place in the floorplan: a channel below or above the blocks, or a gap between two
+# Each pin's place in the floorplan: a channel below or above the blocks, a gap between two, or the
+# strip east of the ladder
 proc route {pin} {
     set block [lindex [split $pin .] 0]
     set edge [lindex [where $pin] 5]
@@ -161,20 +169,22 @@ proc route {pin} {
         refcore/north - buffer/north - ladder/north {return top}
         refcore/east - buffer/west {return left}
         buffer/east - ladder/west {return right}
+        ladder/east {return east}
     }
     error "$pin lies on the $edge side of $block, which the top does not reach"
 }
 
-# Tracks: in each gap from the buffer outwards, in each channel from the blocks outwards
+# Tracks: in each gap from the buffer outwards, in each channel and east of the ladder from the
+# blocks outwards
 proc slots {net} {expr {$net in $::shielded ? [list shield $net shield] : [list $net]}}
-set tracks {bottom {} top {} left {} right {}}
+set tracks {bottom {} top {} left {} right {} east {}}
 set uses {}
 foreach {net members} $nets {
     set places [lsort -unique [lmap pin $members {route $pin}]]
-    set gaps [lmap spot $places {expr {$spot in {left right} ? $spot : [continue]}}]
+    set gaps [lmap spot $places {expr {$spot in {left right east} ? $spot : [continue]}}]
     set channels [lmap spot $places {expr {$spot in {bottom top} ? $spot : [continue]}}]
     if {[llength $channels] > 1} {error "$net has pins above and below the blocks"}
-    # a net in both gaps is joined below the buffer
+    # a net in two gaps is joined below the blocks
     if {$channels eq "" && [llength $gaps] > 1} {set channels bottom}
     dict set uses $net [list $channels $gaps]
     foreach gap $gaps {dict lappend tracks $gap {*}[slots $net]}
@@ -190,7 +200,7 @@ foreach channel {bottom top} {
 }
 proc count {place} {llength [dict get $::tracks $place]}
 
-# Floorplan from the left: rings, core, gap, buffer, gap, ladder, rings
+# Floorplan from the left: rings, core, gap, buffer, gap, ladder, east tracks, rings
 set inner [expr {2 * $ring + $apart}]
 set x [expr {$inner + $clear}]
 dict set place refcore [lreplace [dict get $place refcore] 0 0 $x]
@@ -200,13 +210,16 @@ dict set place buffer [list $x 0 0]
 set x [expr {[lindex [frame buffer] 2] + $clear + ([count right] - 1) * $pitch + $clear}]
 lappend straps $x
 dict set place ladder [list [expr {$x + $strap + $clear}] 0 0]
-set width [expr {ceil(10 * ([lindex [frame ladder] 2] + $clear + $inner)) / 10.0}]
+set x [expr {[lindex [frame ladder] 2] + $clear}]
+if {[count east]} {set x [expr {$x + ([count east] - 1) * $pitch + $clear}]}
+set width [expr {ceil(10 * ($x + $inner)) / 10.0}]
 
 proc track {place index} {
     set at [expr {$index * $::pitch}]
     switch $place {
         left {expr {[lindex [frame buffer] 0] - $::clear - $at}}
         right {expr {[lindex [frame buffer] 2] + $::clear + $at}}
+        east {expr {[lindex [frame ladder] 2] + $::clear + $at}}
         bottom {expr {$::base - $::clear - $at}}
         top {expr {$::tall + $::clear + $at}}
     }
@@ -352,19 +365,19 @@ set taken {}
 foreach {net members} $nets {
     foreach pin $members {
         set gap [route $pin]
-        if {$gap ni {left right}} continue
+        if {$gap in {bottom top}} continue
         lassign [entry $pin] y wire side
         lappend taken [list $net $wire $y $side [track $gap [lsearch [dict get $tracks $gap] $net]]]
     }
 }
 
-proc crowded {net wire y x1 x2} {
+proc neighbour {net wire y x1 x2} {
     foreach other $::taken {
         lassign $other name layer at a b
         if {$name ne $net && $layer eq $wire && abs($at - $y) < 0.8 &&
-            max($x1, $x2) > min($a, $b) && min($x1, $x2) < max($a, $b)} {return 1}
+            max($x1, $x2) > min($a, $b) && min($x1, $x2) < max($a, $b)} {return $at}
     }
-    return 0
+    return ""
 }
 
 # Inter-block nets: a bus in a channel, a trunk in each gap and the pins' stubs and entries
@@ -393,10 +406,10 @@ foreach {net members} $nets {
         set high [tcl::mathfunc::max {*}$reached]
         vwire metal3 $x $low $high
         if {$bus ne ""} {stack metal2 metal3 $x $bus}
-        if {$net eq "vref"} {
+        if {$net in $outputs} {
             rect metal3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] $low
-            label_box vref metal3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 1.0 {output signal}
-        } elseif {$gap eq [lindex $gaps 0]} {
+            label_box $net metal3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 1.0 {output signal}
+        } elseif {$gap eq [lindex $gaps 0] && $net ni $inputs} {
             label_box $net metal3 [expr {$x - 0.2}] [expr {$high - 0.2}] [expr {$x + 0.2}] [expr {$high + 0.2}]
         }
         if {!$shield} continue
@@ -411,7 +424,16 @@ foreach {net members} $nets {
             set start [expr {$side < $xt ? $side + 0.5 : $side - 0.5}]
             foreach dy [list -$pitch $pitch] {
                 set line [expr {$y + $dy}]
-                if {[crowded $net $wire $line $start $near]} continue
+
+                # A line that would crowd a neighbouring entry moves midway between the two. The
+                # drawing stops if that leaves under 0.3 um (met4.2) beside the line's via pads.
+                set other [neighbour $net $wire $line $start $near]
+                if {$other ne ""} {
+                    if {abs($other - $y) < 0.4 + 2 * 0.3 + 0.5} {
+                        error "no room for a shield of $net between entries at $y and $other"
+                    }
+                    set line [expr {($y + $other) / 2.0}]
+                }
                 hwire $wire $start $near $line
                 stack $wire metal3 $near $line
             }
@@ -434,8 +456,8 @@ foreach {net members} $nets {
     }
 }
 
-# Code pins straight out to the east edge
-foreach name $codes {
+# Code pins and en straight out to the east edge
+foreach name $inputs {
     lassign [where ladder.$name] layer x1 y1 x2 y2 edge
     if {$edge ne "east"} {error "ladder has $name on its $edge side"}
     set y [expr {($y1 + $y2) / 2.0}]
