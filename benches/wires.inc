@@ -1,12 +1,13 @@
 * Wiring between the blocks in the drawn top, as ground capacitance of each inter-block net.
-* Typed from one run of 'make netlist layout' and the signoff extractions below, at commit 2826eb4
-* with a clean tree. Each value is the net's capacitance in 'signoff extract signoff/macro.toml'
-* less that of its pins in 'signoff extract signoff/{refcore,buffer,ladder}.toml'.
+* Typed from one run of 'make netlist layout' and the signoff extractions below, at commit c4b1eba
+* with a clean tree, on 2026-12-25. Each value is the net's capacitance in 'signoff extract
+* signoff/macro.toml' less that of its pins in 'signoff extract signoff/{refcore,buffer,ladder}.toml'.
 *
 * net     macro     blocks    wiring
-* vcore   166.1f    161.8f    4.3f
-* ibias   229.2f    181.4f    47.8f
-* ready    69.2f     65.0f    4.2f
-* fb       36.6f     30.3f    6.2f
-* vref    282.2f    274.9f    7.3f, left out: it is a port, and the decks load it with 20 pF
-.param wire_vcore=4.3f wire_ibias=47.8f wire_ready=4.2f wire_fb=6.2f
+* vcore   158.0f    154.6f    3.3f
+* ibias   231.0f    180.2f    50.7f
+* ready    82.2f     75.4f    6.8f
+* fb       35.3f     29.0f    6.3f
+* vref    286.9f    279.5f    7.4f, left out: it is a port, and the decks load it with 20 pF
+* en      160.6f     99.2f    61.4f, for information: a port driven from logic, left out of the decks
+.param wire_vcore=3.3f wire_ibias=50.7f wire_ready=6.8f wire_fb=6.3f
