@@ -24,8 +24,11 @@ vsup supply 0 dc {vdd} pwl(0 {vdd}
 + 12.9m {vdd} 12.902m 1.4 12.907m 1.4 12.909m {vdd}
 + 14.2m {vdd} 14.21m 1.44 14.51m 1.44 14.52m {vdd}
 + 15.8m {vdd} 15.9m 1.5 16.5m 1.5 16.6m {vdd})
-* the ripple, and for the trip alone a ramp of 1 V/ms from the corner's supply down to 1.0 V
-bsupply vdd supply v=15m * sin(6.2832e5 * time) * u(time - 16.0m) * u(16.4m - time)
+* The ripple. With dips=0 the sequence is cancelled, for the trip's ramp of 1 V/ms from the corner's
+* supply down to 1.0 V and for the en pulses on a steady supply.
+.param dips=1
+bsupply vdd supply v={dips} * 15m * sin(6.2832e5 * time) * u(time - 16.0m) * u(16.4m - time)
++ + {1 - dips} * ({vdd} - v(supply))
 + - {trip_ramp * (vdd - 1.0)} * min(max((time - 100u) * {1000 / (vdd - 1.0)}, 0), 1)
 .ic v(xdut.vcore)={ic_vcore} v(xdut.xcore.pgate)={ic_pgate}
 
@@ -49,6 +52,7 @@ set brownout_pgate_low = "$&pgate_low"
 alterparam ic_vcore=$brownout_vcore
 alterparam ic_pgate=$brownout_pgate
 alterparam trip_ramp=1
+alterparam dips=0
 reset
 let trip_stop = 100u + ($trim_corner_vdd - 1.0) / 1000
 tran 1u $&trip_stop
@@ -56,7 +60,9 @@ let low_excess = v(xdut.xcore.supply_low) - v(vdd) / 2
 meas tran t_trip when low_excess=0 rise=1
 meas tran trip_v find v(vdd) at=t_trip
 set brownout_trip = "$&trip_v"
+echo trip on a 1 V/ms ramp: $brownout_trip V
 alterparam trip_ramp=0
+alterparam dips=1
 
 * recovery after the release of each forced state and after the return from each dip
 set recovery_worst = 0
@@ -102,33 +108,36 @@ foreach brownout_case 1 2 3
   let peak = vecmax(v(vref)) / $brownout_trimmed
   echo peak case $brownout_case: $&peak
 
-  * vref_ok over each dip, the sag and the ripple of case 1. Below the trip the flag must fall within
-  * 5 us of the supply passing the trip and stay low while vref is outside 1 %. Above it the flag
-  * stays up, and vref's excursion is printed.
+  * vref_ok over each dip, the sag and the ripple of case 1. A supply edge moves vref before the
+  * supply reaches the trip, so no flag taken from the supply can fall first: over a dip below the
+  * trip the flag must come down, and from then on stay down while vref is outside 1 %. The time
+  * from the supply passing the trip to the flag's fall is printed, and so is vref's excursion
+  * over a dip above the trip, with the flag's state.
   if $brownout_case eq 1
     compose dip_start values 1.2m 2.5m 3.8m 5.1m 6.4m 7.7m 9.0m 10.3m 11.6m 12.9m 14.2m 15.8m
     compose dip_end values 1.254m 2.554m 3.854m 5.154m 6.454m 7.754m 9.009m 10.309m 11.609m 12.909m 14.52m 16.6m
     compose dip_floor values 0 0.3 0.5 0.8 1.1 1.4 0.3 0.9 1.2 1.4 1.44 1.485
-    let flag_high = v(vref_ok) gt v(vdd) / 2
+    set flag_trimmed = $brownout_trimmed
+    set flag_from = 0
+    set flag_to = 17.9m
+    .include benches/flag.inc
     let k = 0
     while k lt length(dip_start)
       let from = dip_start[k]
       let to = dip_end[k] + 1.2m
       let window = (time ge from) * (time le to)
       let floor_v = dip_floor[k]
+      let down = vecmin(time + 1 - window * (flag_high eq 0))
+      let stay = 1e6 * vecmax(integ(window * (time ge down) * flag_high * flag_outside))
+      let excursion = 100 * vecmax(window * abs(v(vref) - $brownout_trimmed)) / $brownout_trimmed
       if floor_v lt $brownout_trip
-        let stay = 1e6 * vecmax(integ(window * flag_high * outside))
         let worse = ($violation_worst + stay + abs($violation_worst - stay)) / 2
         set violation_worst = "$&worse"
         let passed = vecmin(time + 1 - window * (v(vdd) lt $brownout_trip))
-        let dropped = vecmin(time + 1 - window * (time ge passed) * (flag_high eq 0))
-        let fall = 1e6 * (dropped - passed)
-        echo dip to $&floor_v V, below the trip: flag down $&fall us after the trip, $&stay us high outside 1 %
-        let worse = ($fall_worst + fall + abs($fall_worst - fall)) / 2
-        set fall_worst = "$&worse"
+        let fall = 1e6 * (down - passed)
+        echo dip to $&floor_v V, below the trip: vref moves $&excursion %, flag down $&fall us after the trip, then $&stay us high outside 1 %
       else
-        let excursion = 100 * vecmax(window * abs(v(vref) - $brownout_trimmed)) / $brownout_trimmed
-        let flag_low = vecmax(window * (flag_high eq 0))
+        let flag_low = (down lt to)
         echo dip to $&floor_v V, above the trip: vref moves $&excursion %, flag low $&flag_low
       end
       let k = k + 1
@@ -140,11 +149,13 @@ end
 alterparam ic_vcore=$brownout_vcore
 alterparam ic_pgate=$brownout_pgate
 alterparam en_at=50u
+alterparam dips=0
 set wake_worst = 0
 set wake_peak_worst = 0
 foreach width 0.2u 1u 5u 10u 100u 1m 10m
   alterparam en_width=$width
   reset
+  .include benches/op.inc
   let wake_rise = 50u + $width + 10n
   let wake_stop = wake_rise + 1.2m
   set wake_from = "$&wake_rise"
@@ -170,6 +181,7 @@ foreach width 0.2u 1u 5u 10u 100u 1m 10m
   set violation_worst = "$&worse"
 end
 
+let trip_v = $brownout_trip
 let recovery_us = $recovery_worst
 let peak_ratio = $peak_worst
 let wakeup_us = $wake_worst

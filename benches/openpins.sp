@@ -59,12 +59,14 @@ reset
 .include benches/op.inc
 tran 1u 1.2m 0 5u
 meas tran down_open avg i(vsup) from=1.1m to=1.2m
+let powerdown_open_na = -down_open * 1e9
+set openpins_down_open = "$&powerdown_open_na"
 alterparam rpin=10k
 reset
 .include benches/op.inc
 tran 1u 1.2m 0 5u
 meas tran down_driven avg i(vsup) from=1.1m to=1.2m
-let powerdown_open_na = -down_open * 1e9
+let powerdown_open_na = $openpins_down_open
 let powerdown_driven_na = -down_driven * 1e9
 let powerdown_na = (powerdown_open_na + powerdown_driven_na + abs(powerdown_open_na - powerdown_driven_na)) / 2
 print powerdown_open_na powerdown_driven_na powerdown_na

@@ -102,9 +102,11 @@ foreach {name model size nets} {
     mok_p_up p flagsquare {vdd settled unsettled}
     mok_p_down n flagsquare {unsettled settled vss}
     mflag_up_en p flagup {vdd enb flag}
-    mflag_up_ok p flagup {flag unsettled vref_ok}
+    mflag_up_low p flagup {flag supply_low flag_low}
+    mflag_up_ok p flagup {flag_low unsettled vref_ok}
     mflag_down_ok n flagdown {vref_ok unsettled vss}
     mflag_down_en n flagdown {vref_ok enb vss}
+    mflag_down_low n flagdown {vref_ok supply_low vss}
 } {
     dict set unit $name [concat $model [set $size] $nets]
 }
@@ -134,11 +136,11 @@ set startup_n {mlow_down mlow_hold mlow_sink mlow_sink mlow_sink mlow_extra mlow
 # msv ends the start-up row so that vcore's track in the last channel clears the control row's nets
 set startup_caps {mrc mok_cap msv}
 set control_n {men_down mngate_off mready_off mready_n_down mready_down mok_n_down mok_p_down
-    mflag_down_ok mflag_down_en mrn msi minj_en}
+    mflag_down_ok mflag_down_en mflag_down_low mrn msi minj_en}
 set startup_p {mlow_sense mlow_up mrp msu4 msu3 msu2 msu1}
 set mirror_p {{dp mp4 mp2 mp6 mp1 mp4 dp} {dp mp4 mp1 mp7 mp2 mp4 dp}}
 set control_p {men_up mkick_off mpgate_off mready_n_up mready_up mok_reset mok_n_up mok_p_up mflag_up_en
-    mflag_up_ok}
+    mflag_up_low mflag_up_ok}
 
 # Buses on metal3: west of the block for the rows beside the array, east of the array for its nets.
 # supply_ok takes the innermost bus and so the shortest tracks, since its capacitance slows the sense

@@ -253,7 +253,7 @@ C {lab_pin.sym} 4580 -600 0 0 {name=lp82 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 4620 -570 0 1 {name=lp83 sig_type=std_logic lab=flag}
 C {lab_pin.sym} 4620 -600 0 1 {name=lp84 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 4600 -450 0 0 {name=Mflag_up_ok L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4620 -480 0 1 {name=lp85 sig_type=std_logic lab=flag}
+C {lab_pin.sym} 4620 -480 0 1 {name=lp85 sig_type=std_logic lab=flag_low}
 C {lab_pin.sym} 4580 -450 0 0 {name=lp86 sig_type=std_logic lab=unsettled}
 C {lab_pin.sym} 4620 -420 0 1 {name=lp87 sig_type=std_logic lab=vref_ok}
 C {lab_pin.sym} 4620 -450 0 1 {name=lp88 sig_type=std_logic lab=vdd}
@@ -267,5 +267,17 @@ C {lab_pin.sym} 4620 -180 0 1 {name=lp93 sig_type=std_logic lab=vref_ok}
 C {lab_pin.sym} 4580 -150 0 0 {name=lp94 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 4620 -120 0 1 {name=lp95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4620 -150 0 1 {name=lp96 sig_type=std_logic lab=vss}
-T {NOR of unsettled and enb drives the pin. en reaches it through one inverter,
-so the flag falls before the power-down pull moves vref} 4660 -640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4600 0 0 0 {name=Mflag_up_low L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4620 -30 0 1 {name=lp501 sig_type=std_logic lab=flag}
+C {lab_pin.sym} 4580 0 0 0 {name=lp502 sig_type=std_logic lab=supply_low}
+C {lab_pin.sym} 4620 30 0 1 {name=lp503 sig_type=std_logic lab=flag_low}
+C {lab_pin.sym} 4620 0 0 1 {name=lp504 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 150 0 0 {name=Mflag_down_low L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4620 120 0 1 {name=lp505 sig_type=std_logic lab=vref_ok}
+C {lab_pin.sym} 4580 150 0 0 {name=lp506 sig_type=std_logic lab=supply_low}
+C {lab_pin.sym} 4620 180 0 1 {name=lp507 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4620 150 0 1 {name=lp508 sig_type=std_logic lab=vss}
+T {NOR of unsettled, enb and supply_low drives the pin. en reaches it through one
+inverter, so the flag falls before the power-down pull moves vref, and the sense
+takes it down at once, also while a supply returning from a deep dip is still too
+low for the ready chain to have cleared the delay} 4660 -640 0 0 0.2 0.2 {}
