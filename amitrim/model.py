@@ -1,6 +1,7 @@
 """The Verilog-A model's parameters from block simulations, and the model against the transistor trim."""
 
 import argparse
+import itertools
 import sys
 import time
 from dataclasses import dataclass, field
@@ -25,6 +26,13 @@ VNOM = 1.8
 ILOAD = 5e-6
 CODE_PINS = 5
 
+# The buffer's bias nodes set its quiescent current. The output gates move by about 3 mV from code 8 to 24,
+# so a block deck at code 16 that sits 5 mV from the macro at its trimmed code has settled somewhere else.
+STATE_NODES = ("bias_p", "bias_n", "gate_p", "gate_n")
+STATE_TOLERANCE = 5e-3
+
+_measures = itertools.count()
+
 
 @dataclass
 class Fit:
@@ -39,6 +47,7 @@ class Fit:
     iq: float
     iq_line: float
     extra: dict = field(default_factory=dict)
+    state: dict = field(default_factory=dict)
 
     def card(self, name="amitrimref_fit", title=None):
         """A .model card for the compiled model."""
@@ -88,6 +97,25 @@ def code_pins(session, code, vdd):
         session.command(f"alter vcode{pin} dc={vdd if code >> pin & 1 else 0}")
 
 
+def settled(session, expressions, running):
+    """Averages of expressions over the last 100 us of a 400 us transient, checked by running() over the whole run.
+    An operating point that ngspice reached by its transient op reports branch currents that the circuit does not
+    draw (1.14 uA for the 0.57 uA of the buffer deck at fast), so every supply current is read here."""
+    session.command("tran 1u 400u")
+    if not running():
+        raise SpiceError("the circuit left its operating point during the settling transient")
+    values = []
+    for expression in expressions:
+        name = f"settled{next(_measures)}"
+        session.command(f"meas tran {name} avg {expression} from=300u to=400u")
+        values.append(session.value(name))
+    return values
+
+
+def core_running(session):
+    return session.value("vecmin(v(vcore))") > 0.3
+
+
 def core_op(session):
     if not session.settled_op(lambda: session.value("v(vcore)") > 0.3):
         raise SpiceError(f"the core does not run: vcore {session.value('v(vcore)'):.4f} V")
@@ -129,11 +157,11 @@ def fit_core(folder, header, netlist):
         for vdd in FIT_SUPPLIES:
             session.command(f"alter vsupply dc={vdd}")
             supplies.append(core_op(session))
-            currents.append(-session.value("i(vsupply)"))
+            currents.append(-settled(session, ["i(vsupply)"], lambda: core_running(session))[0])
         session.command(f"alter vsupply dc={VNOM}")
         core_op(session)
-        ibias = -session.value("i(vbias)")
-        idd = -session.value("i(vsupply)")
+        idd, ibias = (-current for current in settled(session, ["i(vsupply)", "i(vbias)"],
+                                                      lambda: core_running(session)))
     vth0, slope, curvature, residual = core_terms(FIT_TEMPS, levels)
     line = np.polyfit(FIT_SUPPLIES, supplies, 1)[0]
     iq_line = np.polyfit(FIT_SUPPLIES, currents, 1)[0]
@@ -162,7 +190,8 @@ def fit_ladder(folder, header, netlist, vdd=VNOM):
 
 
 def fit_buffer(folder, header, netlist, vinp, ibias, vdd=VNOM):
-    """Offset and loop gain from the error at two codes, the output resistance from a load step."""
+    """Offset and loop gain from the error at two codes, the output resistance from a load step, and the supply
+    current and bias nodes at code 16. ibias is the current that the core sinks, as in the macro."""
     path = deck(folder, "buffer", header, netlist, BLOCKS / "buffer.inc", "buffer into the ladder for the model")
     with Session(path, Path(folder) / "buffer.log", cwd=ROOT) as session:
         session.command(f"option temp=27\nalter vinp dc={vinp}\nalter ibias dc={ibias}")
@@ -174,14 +203,17 @@ def fit_buffer(folder, header, netlist, vinp, ibias, vdd=VNOM):
             if not 0.5 < vref < 1.6 or abs(error) > trimsim.REGULATION:
                 raise SpiceError(f"buffer at code {code}: vref {vref:.4f} V, inp - fb {1e3 * error:.3f} mV, out of regulation")
             points[code] = (vref, error)
-        idd = -session.value("i(vsupply)")
+        nodes = [f"v(xbuf.{node})" for node in STATE_NODES]
+        current, *levels = settled(session, ["i(vsupply)"] + nodes,
+                                   lambda: session.value("vecmax(abs(v(inp) - v(fb)))") < trimsim.REGULATION)
         session.command(f"alter iload dc={ILOAD}")
         if not session.settled_op(lambda: abs(session.value("v(inp) - v(fb)")) < trimsim.REGULATION):
             raise SpiceError(f"buffer with {ILOAD * 1e6:g} uA of load is out of regulation")
         loaded = session.value("v(vref)")
     loop_gain, offset = buffer_terms(points[8], points[24])
     vref, error = points[16]
-    return dict(offset=offset, loop_gain=loop_gain, rclosed=(vref - loaded) / ILOAD, vref16=vref, idd=idd - ibias)
+    return dict(offset=offset, loop_gain=loop_gain, rclosed=(vref - loaded) / ILOAD, vref16=vref,
+                idd=-current - ibias, state=dict(zip(STATE_NODES, levels)))
 
 
 def fit(folder, header, netlist):
@@ -195,8 +227,39 @@ def fit(folder, header, netlist):
                  rout=buffer["rclosed"] * (1 + buffer["loop_gain"] / gains[16]),
                  iq=core["idd"] + buffer["idd"], iq_line=core["iq_line"],
                  extra={"core_fit_residual_uv": 1e6 * core["residual"], "ibias_na": 1e9 * core["ibias"],
-                        "buffer_vref16_v": buffer["vref16"]})
+                        "buffer_vref16_v": buffer["vref16"]},
+                 state=buffer["state"])
     return result
+
+
+def macro_supply(bench, code):
+    """The transistor macro's supply current at a code, from a settled transient, with its buffer's bias nodes."""
+    bench.operating_point(f"alterparam code={code}\nreset")
+    session = bench.session
+
+    def regulating():
+        miss = session.value("vecmax(abs(v(xdut.fb) - v(xdut.vcore)))")
+        return miss < trimsim.REGULATION and session.value("vecmin(v(xdut.vcore))") > 0.3
+
+    nodes = [f"v(xdut.xbuf.{node})" for node in STATE_NODES]
+    current, *levels = settled(session, ["i(vsup)"] + nodes, regulating)
+    return -current, dict(zip(STATE_NODES, levels))
+
+
+def state_miss(block, macro):
+    """The bias node furthest from the macro's, and by how much: (node, volts)."""
+    if set(block) != set(macro) or not block:
+        raise SpiceError(f"the buffer's state has nodes {sorted(block)} in its block deck and {sorted(macro)} "
+                         "in the macro")
+    node = max(block, key=lambda name: abs(block[name] - macro[name]))
+    return node, block[node] - macro[node]
+
+
+def supply_error(model, transistors):
+    """The model's supply current against the transistors', in percent, signed."""
+    if not transistors > 0 or not model > 0:
+        raise SpiceError(f"supply current of {transistors:.4g} A in the transistors and {model:.4g} A in the model")
+    return 100 * (model - transistors) / transistors
 
 
 class ModelBench:
@@ -216,6 +279,11 @@ class ModelBench:
         self.session.command("op")
         return self.session.value("v(vref)")
 
+    def supply(self, code):
+        code_pins(self.session, code, VNOM)
+        self.session.command("op")
+        return -self.session.value("i(vsupply)")
+
     def close(self):
         self.session.close()
 
@@ -228,17 +296,28 @@ def agreement(transistors, measure):
 
 
 def compare(folder, header, netlist, log=print):
-    """Fit, the transistor trim, and the model at the transistor code and at its own."""
+    """Fit, the transistor trim, and the model at the transistor code and at its own, with both supply currents.
+    A fit whose buffer deck settled away from the macro's bias is refused."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     started = time.monotonic()
     result = fit(folder, header, netlist)
     fitted = time.monotonic()
-    # the transistor trim's own lines would repeat names that this bench prints
-    transistors = trimsim.run(folder / "trim", header, netlist, log=lambda line: None)
+    bench = trimsim.Bench(folder / "trim", header, netlist)
+    try:
+        # the transistor trim's own lines would repeat names that this bench prints
+        transistors = trimsim.trim_on(bench, log=lambda line: None)
+        supply, state = macro_supply(bench, transistors.code)
+    finally:
+        bench.close()
+    node, miss = state_miss(result.state, state)
+    if abs(miss) > STATE_TOLERANCE:
+        raise SpiceError(f"the buffer's block deck settled with {node} {1e3 * miss:+.1f} mV from the macro's "
+                         f"({result.state[node]:.4f} V against {state[node]:.4f} V), so its fit is refused")
     model = ModelBench(folder, header, result.card())
     try:
         error, at_code, own = agreement(transistors, model.measure)
+        model_supply = model.supply(transistors.code)
     finally:
         model.close()
     log(f"code = {transistors.code}")
@@ -248,6 +327,10 @@ def compare(folder, header, netlist, log=print):
     log(f"vout_model_own_code = {own.vout:.6f}")
     log(f"error_signed_mv = {1e3 * error:.4f}")
     log(f"error_mv = {1e3 * abs(error):.4f}")
+    log(f"supply_ua = {1e6 * supply:.4f}")
+    log(f"model_supply_ua = {1e6 * model_supply:.4f}")
+    log(f"supply_error_pct = {supply_error(model_supply, supply):.3f}")
+    log(f"buffer_state_mv = {1e3 * miss:.3f}")
     for name, value in result.figures().items():
         log(f"{name} = {value:.6g}")
     log(f"fit_seconds = {fitted - started:.1f}")

@@ -179,7 +179,8 @@ def model_deck(title, cards, vdd, instances, analysis, raw):
              f".include {cards}", "vsupply vdd 0 {vdd}"]
     for sample, code in instances:
         pins = " ".join("vdd" if code >> pin & 1 else "0" for pin in range(model.CODE_PINS))
-        lines.append(f"n{sample}_{code} vdd 0 {node(sample, code)} {pins} amitrimref_s{sample}")
+        # en on the supply; every vref_ok drives the same level onto one node
+        lines.append(f"n{sample}_{code} vdd 0 {node(sample, code)} {pins} vdd vref_ok amitrimref_s{sample}")
     lines += [".control", analysis, "set filetype=ascii", f"write {raw}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -3,9 +3,11 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module amitrimref(vdd, vss, vref, t0, t1, t2, t3, t4);
+module amitrimref(vdd, vss, vref, t0, t1, t2, t3, t4, en, vref_ok);
     inout vdd, vss, vref, t0, t1, t2, t3, t4;
-    electrical vdd, vss, vref, t0, t1, t2, t3, t4;
+    input en;
+    output vref_ok;
+    electrical vdd, vss, vref, t0, t1, t2, t3, t4, en, vref_ok;
 
     // defaults are the typical corner's fit
 
@@ -56,15 +58,20 @@ module amitrimref(vdd, vss, vref, t0, t1, t2, t3, t4);
     parameter real loop_gain = 3714 from (0:inf);
     parameter real rout = 1.4953e+06 from (0:inf);
 
-    // supply current, the ladder's included
+    // supply current with the ladder's, and the leakage in power-down
     parameter real iq = 6.3242e-07;
     parameter real iq_line = 5.4564e-08;
+    parameter real leakage = 1e-09 from [0:inf);
 
-    real temp, vcore, gain, level, rclosed;
+    // vref_ok
+    parameter real rout_ok = 10e3 from (0:inf);
+
+    real temp, vcore, gain, level, rclosed, on;
     integer code;
 
     analog begin
         temp = $temperature;
+        on = V(en, vss) > V(vdd, vss) / 2 ? 1 : 0;
         vcore = vth0 + slope * temp + curvature * (temp - tnom) * (temp - tnom) + line * (V(vdd, vss) - vnom);
 
         // code pins at half of vdd, t4 the most significant
@@ -111,9 +118,12 @@ module amitrimref(vdd, vss, vref, t0, t1, t2, t3, t4);
         // follower with a finite loop gain: vref = gain (vcore + offset) / (1 + gain / loop_gain)
         level = gain * (vcore + offset) / (1 + gain / loop_gain);
         rclosed = rout / (1 + loop_gain / gain);
-        I(vref, vss) <+ (V(vref, vss) - level) / rclosed;
+        I(vref, vss) <+ (V(vref, vss) - on * level) / rclosed;
 
-        // A load on vref returns through vss here, so the supply current leaves it out.
-        I(vdd, vss) <+ iq + iq_line * (V(vdd, vss) - vnom);
+        // There is no start-up to wait for, so vref_ok follows en.
+        I(vref_ok, vss) <+ (V(vref_ok, vss) - on * V(vdd, vss)) / rout_ok;
+
+        // A load on vref or vref_ok returns through vss here, so the supply current leaves it out.
+        I(vdd, vss) <+ on * (iq + iq_line * (V(vdd, vss) - vnom)) + (1 - on) * leakage;
     end
 endmodule

@@ -12,4 +12,4 @@ cwire_fb fb 0 {wire_fb}
 cload vref 0 20p
 iload vref 0 0
 .include benches/codes.inc
-.save inp fb vref i(vsupply)
+.save inp fb vref i(vsupply) xbuf.bias_p xbuf.bias_n xbuf.gate_p xbuf.gate_n
