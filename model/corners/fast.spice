@@ -1,4 +1,4 @@
-* amitrimref model at fast (ff, low passives), fitted by 'make model' (amitrim/model.py) from block simulations of the extracted blocks, commit bc778a4; generated file
+* amitrimref model at fast (ff, low passives), fitted by 'make model' (amitrim/model.py) from block simulations of the extracted blocks, commit 26b745f; generated file
 .model amitrimref_fit amitrimref
 + vth0=0.732275717
 + slope=-7.55059782e-06
@@ -38,8 +38,8 @@
 + gain29=1.4732175
 + gain30=1.48480031
 + gain31=1.49656201
-+ offset=0.00068552727
-+ loop_gain=3312.58382
-+ rout=1367261.22
-+ iq=7.05974179e-07
-+ iq_line=6.73171291e-08
++ offset=0.000685524411
++ loop_gain=3312.61831
++ rout=1367275.56
++ iq=7.0597413e-07
++ iq_line=6.7317e-08

@@ -1,4 +1,4 @@
-* amitrimref model at slow (ss, high passives), fitted by 'make model' (amitrim/model.py) from block simulations of the extracted blocks, commit bc778a4; generated file
+* amitrimref model at slow (ss, high passives), fitted by 'make model' (amitrim/model.py) from block simulations of the extracted blocks, commit 26b745f; generated file
 .model amitrimref_fit amitrimref
 + vth0=0.761055632
 + slope=-8.22197715e-06
@@ -38,8 +38,8 @@
 + gain29=1.47312456
 + gain30=1.48470394
 + gain31=1.49646044
-+ offset=0.000565528798
-+ loop_gain=3717.54693
-+ rout=1542638.19
-+ iq=5.87416574e-07
-+ iq_line=5.0953217e-08
++ offset=0.000565528966
++ loop_gain=3717.5436
++ rout=1542636.81
++ iq=5.874166e-07
++ iq_line=5.0953e-08

@@ -1,4 +1,4 @@
-* amitrimref model at tt (tt, typ passives), fitted by 'make model' (amitrim/model.py) from block simulations of the extracted blocks, commit bc778a4; generated file
+* amitrimref model at tt (tt, typ passives), fitted by 'make model' (amitrim/model.py) from block simulations of the extracted blocks, commit 26b745f; generated file
 .model amitrimref_fit amitrimref
 + vth0=0.746700721
 + slope=-7.78288798e-06
@@ -38,8 +38,8 @@
 + gain29=1.47316721
 + gain30=1.48474808
 + gain31=1.49650695
-+ offset=0.000613925625
-+ loop_gain=3621.14377
-+ rout=1482860.4
-+ iq=6.43855267e-07
-+ iq_line=5.84308586e-08
++ offset=0.000613608494
++ loop_gain=3625.58578
++ rout=1484680.62
++ iq=6.438548e-07
++ iq_line=5.84310667e-08

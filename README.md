@@ -127,24 +127,45 @@ tests/cases/tester_first_pass.csv: readings needed at code 19, 20, 21; measure t
 
 ## Model
 
-model/amitrimref.va is a Verilog-A model of the macro with the macro's own ports (vdd vss vref t0 to t4), so a deck can swap it for the transistors. OpenVAF compiles it for ngspice (`make osdi`, into build/model/amitrimref.osdi). It follows the design's equations rather than its devices:
+model/amitrimref.va is a Verilog-A model of the macro with the ports of its power-down mode, so a deck can swap it for the transistors. OpenVAF compiles it for ngspice (`make osdi`, into build/model/amitrimref.osdi).
+
+| Port | Direction | In the model |
+|---|---|---|
+| vdd, vss | supply | draws the fitted idd while en is high and the leakage while it is low |
+| vref | output | the buffer's equation below while en is high, 0 V while it is low, through the same output resistance |
+| t4 to t0 | input | the code, each pin read against vdd / 2; the pins draw no current |
+| en | input | high (above vdd / 2) runs the model, low powers it down; draws no current |
+| vref_ok | output | driven to vdd while en is high and to vss while it is low, through rout_ok (10 kOhm) |
+
+It follows the design's equations rather than its devices:
 
 | Part | Equation | Parameters |
 |---|---|---|
 | core | vcore = vth0 + slope T + curvature (T - tnom)^2 + line (vdd - vnom) | vth0 (the threshold voltage extrapolated to 0 K), slope, curvature, line |
-| ladder | gain = vref / fb at the code on t4 to t0 (threshold vdd / 2) | gain0 to gain31 |
-| buffer | vref = gain (vcore + offset) / (1 + gain / loop_gain), through rout / (1 + loop_gain / gain) | offset, loop_gain, rout |
-| supply | idd = iq + iq_line (vdd - vnom) | iq, iq_line |
+| ladder | gain = vref / fb at the code on t4 to t0 | gain0 to gain31 |
+| buffer | vref = en gain (vcore + offset) / (1 + gain / loop_gain), through rout / (1 + loop_gain / gain) | offset, loop_gain, rout |
+| supply | idd = iq + iq_line (vdd - vnom) with en high, leakage with en low | iq, iq_line, leakage |
+| flag | vref_ok = en vdd, through rout_ok | rout_ok |
 
-The model is continuous-time only, since OpenVAF compiles cross, timer, transition, idtmod and absdelay but gets them wrong. It has no start-up, no dynamics and no load on vdd from vref.
+The model is a static function of its pins. OpenVAF compiles cross, timer, transition, idtmod and absdelay but gets them wrong, so the model has no start-up, no delays and no dynamics. vref_ok therefore follows en at once and knows nothing of the macro's start-up, its delay after ready or the supply-low sense, and vref and idd switch with en at once. A load on vref or vref_ok returns through vss, so idd leaves it out. `make model` fits neither leakage nor rout_ok, since the block simulations never power down, and the cards keep their defaults (1 nA and 10 kOhm).
 
-`make model` fits the parameters at tt, slow and fast, each at 27 C and 1.8 V, from three block simulations of the drawn blocks, extracted (the cards in model/corners were fitted at bc778a4):
+`make model` fits the other parameters at tt, slow and fast, each at 27 C and 1.8 V, from three block simulations of the drawn blocks, extracted (the cards in model/corners were fitted at 26b745f):
 
 - refcore alone on the buffer's bias diode, stepped over 0 to 70 C and over 1.5 V to 1.95 V,
 - the ladder at all 32 codes with its top held at 1 V,
-- the buffer closing its loop through the ladder at codes 8, 16 and 24, with and without 5 uA of load.
+- the buffer closing its loop through the ladder at codes 8, 16 and 24, with and without 5 uA of load, fed into ibias the current that the core simulation sinks.
 
-The loop gain and the offset come from the error between inp and fb, which is vref / loop_gain - offset, at two codes. The cards go to model/corners/, where model/example.sp reads them. The model bench of the sign-off repeats the fit in its own run folder at each corner, runs the production trim on the transistors, reads the model at the code that the trim chose and prints the difference as `error_mv`, with the model's own trim code beside it. Near a half step the two searches can part by a code, 7.5 mV apart, which is a difference of codes and not an error of the model (tests/cases/model_half_step.csv holds such a die). The same bench prints the fitted parameters, and two of them are rows of the project's own: the buffer's offset without mismatch (within 3 mV, since an offset set by a current imbalance is PTAT and 3 mV moves by 0.7 mV over 0 to 70 C) and the largest step between codes (at most 1%).
+The loop gain and the offset come from the error between inp and fb, which is vref / loop_gain - offset, at two codes. iq is the core's supply current plus the buffer's and the ladder's without the fed ibias, each the average over the last 100 us of a 400 us transient from the operating point. We never read a supply current from an operating point, because where ngspice refuses a Newton point and falls back to its transient op, the point it reports carries the right node voltages and the wrong branch currents. At commit 7176431 that made the buffer simulation read 1.005 uA at fast where a transient from the same point drew 0.582 uA, so the fit gave iq = 1.115 uA against 0.695 uA of the transistors. The cards go to model/corners/, where model/example.sp reads them.
+
+The model bench of the sign-off repeats the fit in its own run folder at each corner, runs the production trim on the transistors, reads the model at the code that the trim chose and prints the difference as `error_mv`, with the model's own trim code beside it. Near a half step the two searches can part by a code, 7.5 mV apart, which is a difference of codes and not an error of the model (tests/cases/model_half_step.csv holds such a die). At the trimmed code the bench also takes the transistor macro's supply current from a settled transient, as the idd bench does, and prints it as `supply_ua` beside the model's (`model_supply_ua`) and their difference against the transistors (`supply_error_pct`, model minus transistors). From the same transient it reads the buffer's bias nodes (bias_p, bias_n, gate_p and gate_n). When any of them lies more than 5 mV from the buffer simulation's at code 16 (`buffer_state_mv` is the largest difference), the buffer simulation has settled in a state that the macro does not reach, and the bench stops with an error instead of printing a fit. The output gates move by about 3 mV from code 8 to code 24, which sets that margin.
+
+The same bench prints the fitted parameters, and three of its figures are rows of the project's own: the buffer's offset without mismatch (within 3 mV, since an offset set by a current imbalance is PTAT and 3 mV moves by 0.7 mV over 0 to 70 C), the largest step between codes (at most 1%) and the model's supply current against the transistors' (within 5%). `make model` at 26b745f gave:
+
+| Corner | Trimmed code | Transistors | Model (iq) | Difference | Bias nodes, largest difference |
+|---|---|---|---|---|---|
+| tt | 17 | 0.6444 uA | 0.6439 uA | -0.09% | 0.17 mV |
+| slow | 14 | 0.5884 uA | 0.5874 uA | -0.16% | -0.33 mV |
+| fast | 19 | 0.7079 uA | 0.7060 uA | -0.27% | 0.52 mV |
 
 ## Trim yield
 
