@@ -60,7 +60,7 @@ set readyoutup {0.84 0.5}
 set readyoutdown {0.42 0.5}
 set flagsink {1 20}
 set flagreset {0.42 1}
-set flagsquare {0.42 0.5}
+set flagmirror {1 4}
 set flagcap {12 12}
 set flaginput {0.42 4}
 set flagup {0.84 0.5}
@@ -94,13 +94,13 @@ foreach {name model size nets} {
     mready_n_down n readyinput {ready_n ready_ramp vss}
     mready_up p readyoutup {vdd ready_n ready}
     mready_down n readyoutdown {ready ready_n vss}
-    mok_sink n flagsink {ok_ramp ngate vss}
-    mok_reset p flagreset {vdd ready ok_ramp}
+    mok_sink n flagsink {ok_bias ngate vss}
+    mok_mirror p flagmirror {vdd ok_bias ok_bias}
+    mok_source p flagmirror {vdd ok_bias ok_ramp}
+    mok_reset n flagreset {ok_ramp ready_n vss}
     mok_cap n flagcap {vss ok_ramp vss}
-    mok_n_up p flaginput {vdd ok_ramp settled}
-    mok_n_down n flaginput {settled ok_ramp vss}
-    mok_p_up p flagsquare {vdd settled unsettled}
-    mok_p_down n flagsquare {unsettled settled vss}
+    mok_n_up p flaginput {vdd ok_ramp unsettled}
+    mok_n_down n flaginput {unsettled ok_ramp vss}
     mflag_up_en p flagup {vdd enb flag}
     mflag_up_low p flagup {flag supply_low flag_low}
     mflag_up_ok p flagup {flag_low unsettled vref_ok}
@@ -135,18 +135,18 @@ set mirror_n {{dn m2u m2l m2u m1 m2u m2l m2u dn} {dn m2u m2u m2u m2u dn mok_sink
 set startup_n {mlow_down mlow_hold mlow_sink mlow_sink mlow_sink mlow_extra mlow_clear}
 # msv ends the start-up row so that vcore's track in the last channel clears the control row's nets
 set startup_caps {mrc mok_cap msv}
-set control_n {men_down mngate_off mready_off mready_n_down mready_down mok_n_down mok_p_down
+set control_n {men_down mngate_off mready_off mready_n_down mready_down mok_reset mok_n_down
     mflag_down_ok mflag_down_en mflag_down_low mrn msi minj_en}
 set startup_p {mlow_sense mlow_up mrp msu4 msu3 msu2 msu1}
 set mirror_p {{dp mp4 mp2 mp6 mp1 mp4 dp} {dp mp4 mp1 mp7 mp2 mp4 dp}}
-set control_p {men_up mkick_off mpgate_off mready_n_up mready_up mok_reset mok_n_up mok_p_up mflag_up_en
+set control_p {men_up mkick_off mpgate_off mready_n_up mready_up mok_mirror mok_source mok_n_up mflag_up_en
     mflag_up_low mflag_up_ok}
 
 # Buses on metal3: west of the block for the rows beside the array, east of the array for its nets.
 # supply_ok takes the innermost bus and so the shortest tracks, since its capacitance slows the sense
 # in a short supply dip.
 set west {supply_ok pgate ngate m2mid vr1 sense kick ready_ramp supply_low
-    en ok_ramp vref_ok enb ready_n ready settled unsettled}
+    en ok_ramp vref_ok enb ready_n ready unsettled ok_bias}
 set east {vcore a b s1 s2}
 
 # Drawing

@@ -206,47 +206,50 @@ T {drives the buffer's hold and pull and the top's wiring, about 0.1 pF.
 The hold, the pull and the flag's delay all take this one ready} 3060 -340 0 0 0.2 0.2 {}
 T {vref_ok} 3800 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3800 -450 0 0 {name=Mok_sink L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3820 -480 0 1 {name=lp53 sig_type=std_logic lab=ok_ramp}
-C {lab_pin.sym} 3780 -450 0 0 {name=lp54 sig_type=std_logic lab=ngate}
-C {lab_pin.sym} 3820 -420 0 1 {name=lp55 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3820 -450 0 1 {name=lp56 sig_type=std_logic lab=vss}
-T {Discharges ok_ramp at about IP/10 once ready is high. W 1 keeps it in the wide bin;
-a narrow nfet sits 0.12 V higher in threshold and would give a few tens of pA} 3860 -490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3800 0 0 0 {name=Mok_reset L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3820 -30 0 1 {name=lp57 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3780 0 0 0 {name=lp58 sig_type=std_logic lab=ready}
-C {lab_pin.sym} 3820 30 0 1 {name=lp59 sig_type=std_logic lab=ok_ramp}
-C {lab_pin.sym} 3820 0 0 1 {name=lp60 sig_type=std_logic lab=vdd}
-T {holds ok_ramp at vdd while ready is low} 3860 -40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3820 -480 0 1 {name=lp601 sig_type=std_logic lab=ok_bias}
+C {lab_pin.sym} 3780 -450 0 0 {name=lp602 sig_type=std_logic lab=ngate}
+C {lab_pin.sym} 3820 -420 0 1 {name=lp603 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3820 -450 0 1 {name=lp604 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3800 -600 0 0 {name=Mok_mirror L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3820 -630 0 1 {name=lp605 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3780 -600 0 0 {name=lp606 sig_type=std_logic lab=ok_bias}
+C {lab_pin.sym} 3820 -570 0 1 {name=lp607 sig_type=std_logic lab=ok_bias}
+C {lab_pin.sym} 3820 -600 0 1 {name=lp608 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 3800 -300 0 0 {name=Mok_source L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3820 -330 0 1 {name=lp609 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3780 -300 0 0 {name=lp610 sig_type=std_logic lab=ok_bias}
+C {lab_pin.sym} 3820 -270 0 1 {name=lp611 sig_type=std_logic lab=ok_ramp}
+C {lab_pin.sym} 3820 -300 0 1 {name=lp612 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3800 0 0 0 {name=Mok_reset L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3820 -30 0 1 {name=lp613 sig_type=std_logic lab=ok_ramp}
+C {lab_pin.sym} 3780 0 0 0 {name=lp614 sig_type=std_logic lab=ready_n}
+C {lab_pin.sym} 3820 30 0 1 {name=lp615 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3820 0 0 1 {name=lp616 sig_type=std_logic lab=vss}
+T {The flag's charge current. A W 1 nfet on ngate, in the wide bin, sinks about IP/10
+from a pMOS pair that turns it round into ok_ramp. A narrow nfet sits 0.12 V higher
+in threshold and would give tens of pA, and a narrow pfet on pgate sits low and
+would give 14 nA} 3860 -490 0 0 0.2 0.2 {}
+T {holds ok_ramp at zero while ready is low} 3860 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3800 150 0 0 {name=Mok_cap L=12 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3820 120 0 1 {name=lp61 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3780 150 0 0 {name=lp62 sig_type=std_logic lab=ok_ramp}
 C {lab_pin.sym} 3820 180 0 1 {name=lp63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3820 150 0 1 {name=lp64 sig_type=std_logic lab=vss}
-T {Gate capacitor of about 1.2 pF, in inversion over the whole swing from vdd.
-The sink takes it to the inverter's threshold some 500 us after ready rises,
-longer than the buffer needs to slew and settle once the hold lets go} 3860 110 0 0 0.2 0.2 {}
+T {Gate capacitor of about 1.2 pF. ok_ramp starts from zero on a supply ramp,
+which reads as not settled, and the mirror takes it to the inverter's threshold
+some hundreds of us after ready rises, longer than the buffer needs to slew
+and settle once the hold lets go} 3860 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3800 300 0 0 {name=Mok_n_up L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3820 270 0 1 {name=lp65 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3780 300 0 0 {name=lp66 sig_type=std_logic lab=ok_ramp}
-C {lab_pin.sym} 3820 330 0 1 {name=lp67 sig_type=std_logic lab=settled}
+C {lab_pin.sym} 3820 330 0 1 {name=lp67 sig_type=std_logic lab=unsettled}
 C {lab_pin.sym} 3820 300 0 1 {name=lp68 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 3800 450 0 0 {name=Mok_n_down L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3820 420 0 1 {name=lp69 sig_type=std_logic lab=settled}
+C {lab_pin.sym} 3820 420 0 1 {name=lp69 sig_type=std_logic lab=unsettled}
 C {lab_pin.sym} 3780 450 0 0 {name=lp70 sig_type=std_logic lab=ok_ramp}
 C {lab_pin.sym} 3820 480 0 1 {name=lp71 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3820 450 0 1 {name=lp72 sig_type=std_logic lab=vss}
-T {long, as the first ready inverter, for a slow input} 3860 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3800 600 0 0 {name=Mok_p_up L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3820 570 0 1 {name=lp73 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3780 600 0 0 {name=lp74 sig_type=std_logic lab=settled}
-C {lab_pin.sym} 3820 630 0 1 {name=lp75 sig_type=std_logic lab=unsettled}
-C {lab_pin.sym} 3820 600 0 1 {name=lp76 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3800 750 0 0 {name=Mok_p_down L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3820 720 0 1 {name=lp77 sig_type=std_logic lab=unsettled}
-C {lab_pin.sym} 3780 750 0 0 {name=lp78 sig_type=std_logic lab=settled}
-C {lab_pin.sym} 3820 780 0 1 {name=lp79 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3820 750 0 1 {name=lp80 sig_type=std_logic lab=vss}
+T {long, as the first ready inverter, for a slow input: unsettled is high until ok_ramp crosses} 3860 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4600 -600 0 0 {name=Mflag_up_en L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4620 -630 0 1 {name=lp81 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4580 -600 0 0 {name=lp82 sig_type=std_logic lab=enb}
