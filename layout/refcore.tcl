@@ -96,7 +96,9 @@ foreach {name model size nets} {
     mready_down n readyoutdown {ready ready_n vss}
     mok_sink n flagsink {ok_bias ngate vss}
     mok_mirror p flagmirror {vdd ok_bias ok_bias}
-    mok_source p flagmirror {vdd ok_bias ok_ramp}
+    mok_source1 p flagmirror {vdd ok_bias source2}
+    mok_source2 p flagmirror {source2 ok_bias source1}
+    mok_source3 p flagmirror {source1 ok_bias ok_ramp}
     mok_reset n flagreset {ok_ramp ready_n vss}
     mok_cap n flagcap {vss ok_ramp vss}
     mok_n_up p flaginput {vdd ok_ramp unsettled}
@@ -139,7 +141,7 @@ set control_n {men_down mngate_off mready_off mready_n_down mready_down mok_rese
     mflag_down_ok mflag_down_en mflag_down_low mrn msi minj_en}
 set startup_p {mlow_sense mlow_up mrp msu4 msu3 msu2 msu1}
 set mirror_p {{dp mp4 mp2 mp6 mp1 mp4 dp} {dp mp4 mp1 mp7 mp2 mp4 dp}}
-set control_p {men_up mkick_off mpgate_off mready_n_up mready_up mok_mirror mok_source mok_n_up mflag_up_en
+set control_p {men_up mkick_off mpgate_off mready_n_up mready_up mok_mirror mok_source1 mok_source2 mok_source3 mok_n_up mflag_up_en
     mflag_up_low mflag_up_ok}
 
 # Buses on metal3: west of the block for the rows beside the array, east of the array for its nets.

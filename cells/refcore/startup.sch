@@ -215,10 +215,10 @@ C {lab_pin.sym} 3820 -630 0 1 {name=lp605 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3780 -600 0 0 {name=lp606 sig_type=std_logic lab=ok_bias}
 C {lab_pin.sym} 3820 -570 0 1 {name=lp607 sig_type=std_logic lab=ok_bias}
 C {lab_pin.sym} 3820 -600 0 1 {name=lp608 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 3800 -300 0 0 {name=Mok_source L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3820 -330 0 1 {name=lp609 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 3800 -300 0 0 {name=Mok_source[2:0] L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3820 -330 0 1 {name=lp609 sig_type=std_logic lab=vdd,source2,source1}
 C {lab_pin.sym} 3780 -300 0 0 {name=lp610 sig_type=std_logic lab=ok_bias}
-C {lab_pin.sym} 3820 -270 0 1 {name=lp611 sig_type=std_logic lab=ok_ramp}
+C {lab_pin.sym} 3820 -270 0 1 {name=lp611 sig_type=std_logic lab=source2,source1,ok_ramp}
 C {lab_pin.sym} 3820 -300 0 1 {name=lp612 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 3800 0 0 0 {name=Mok_reset L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3820 -30 0 1 {name=lp613 sig_type=std_logic lab=ok_ramp}
@@ -226,7 +226,7 @@ C {lab_pin.sym} 3780 0 0 0 {name=lp614 sig_type=std_logic lab=ready_n}
 C {lab_pin.sym} 3820 30 0 1 {name=lp615 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3820 0 0 1 {name=lp616 sig_type=std_logic lab=vss}
 T {The flag's charge current. A W 1 nfet on ngate, in the wide bin, sinks about IP/10
-from a pMOS pair that turns it round into ok_ramp. A narrow nfet sits 0.12 V higher
+from a pMOS diode whose copy, three units in series, feeds a third of it into ok_ramp. A narrow nfet sits 0.12 V higher
 in threshold and would give tens of pA, and a narrow pfet on pgate sits low and
 would give 14 nA} 3860 -490 0 0 0.2 0.2 {}
 T {holds ok_ramp at zero while ready is low} 3860 -40 0 0 0.2 0.2 {}
