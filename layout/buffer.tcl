@@ -21,6 +21,11 @@ set unit {
     hold          {pfet_01v8_lvt 0.42 8 gate_p ready vdd}
     nor_p_en      {pfet_01v8 0.42 1 vdd en nor_stack}
     nor_p_ready   {pfet_01v8 0.42 1 nor_stack ready pull}
+    ready_inv_p   {pfet_01v8 0.42 1 vdd ready ready_n}
+    wait_set      {pfet_01v8 0.42 1 vdd ready bias_wait}
+    release_p     {pfet_01v8 0.42 1 vdd bias_wait release}
+    hold_gate_p   {pfet_01v8 0.42 1 vdd release gate_p}
+    hold_bias_p   {pfet_01v8 0.42 4 vdd release bias_p}
     dummy_ploop   {pfet_01v8_lvt 4 2.5 vdd vdd vdd}
     pdiode_high   {pfet_01v8_lvt 4 2.5 stack_p stack_p vdd}
     pdiode_low    {pfet_01v8_lvt 4 2.5 bias_p bias_p stack_p}
@@ -45,6 +50,11 @@ set unit {
     casc_p        {nfet_01v8_lvt 6 3 drain_p load gate_p}
     nor_n_en      {nfet_01v8 0.42 1 vss en pull}
     nor_n_ready   {nfet_01v8 0.42 1 pull ready vss}
+    ready_inv_n   {nfet_01v8 0.42 1 ready_n ready vss}
+    release_n     {nfet_01v8 0.42 1 release bias_wait vss}
+    wait_clear    {nfet_01v8 0.42 6 bias_wait nref vss}
+    hold_nref     {nfet_01v8 0.42 4 vss ready_n nref}
+    hold_gate_n   {nfet_01v8 0.42 4 vss ready_n gate_n}
     pull          {nfet_01v8 0.42 4 vss pull out}
 }
 
@@ -59,15 +69,16 @@ set capacitors {
     track  {15.6 gate_p vdd}
 }
 
-# Rows from the bottom, in groups whose rows share one channel height. The power-down NOR's nMOS
-# open the pair's row from the west, so that en and ready stop short of the pair's gate tracks.
+# Rows from the bottom, in groups whose rows share one channel height. The nMOS of the output
+# hold and of the power-down NOR open the pair's row from the west, so that their control lines
+# stop short of the pair's gate tracks. The hold's pMOS open the loop's row from the west.
 set ngroups {
     {{dummy_n tail sink_stack sink_gate sink_stack tail fall_diode fall_rise fall_gate fall_diode dummy_n}}
     {{dummy_n ndiode_low ndiode_high out_n out_n float_n out_n out_n out_n ndiode_high ndiode_low dummy_n}}
-    {{nor_n_en nor_n_ready dummy_pair pair_n pair_p pair_p pair_n dummy_pair dummy_cascode casc_n casc_p dummy_cascode pull}}
+    {{ready_inv_n release_n wait_clear hold_nref hold_gate_n nor_n_en nor_n_ready dummy_pair pair_n pair_p pair_p pair_n dummy_pair dummy_cascode casc_n casc_p dummy_cascode pull}}
 }
 set pgroups {
-    {{dummy_ploop pdiode_high pdiode_low out_p out_p float_p out_p out_p out_p pdiode_low pdiode_high dummy_ploop}}
+    {{ready_inv_p wait_set release_p hold_gate_p hold_bias_p dummy_ploop pdiode_high pdiode_low out_p out_p float_p out_p out_p out_p pdiode_low pdiode_high dummy_ploop}}
     {{dummy_load load_diode load_out rise_out rise_diode dummy_load hold nor_p_en nor_p_ready}}
     {{dummy_mirror bias source_stack source_gate source_stack bias dummy_mirror}
      {dummy_mirror bias bias dummy_mirror}}

@@ -314,3 +314,98 @@ T {W=0.42 keeps its drain small on out.
 L=4 still takes 20 pF from 1 V below
 10 mV in about 7 us at ss 0 C and 1.5 V,
 and leaks under 2 pA at ff 70 C} 3620 190 0 0 0.2 0.2 {}
+
+T {output nMOS hold} 4000 -440 0 0 0.3 0.3 {}
+T {While ready is low, gate_n and nref go to vss and bias_p to vdd. The output nMOS and
+both floating devices are then off, so out decays through the ladder alone instead of
+being pulled to vss. gate_p is held on after ready rises until nref is back, because
+gate_n recharges through Mfloat_n from gate_p} 4000 -400 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 4020 -220 0 0 {name=Mready_inv_p L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4040 -250 0 1 {name=l400 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4000 -220 0 0 {name=l401 sig_type=std_logic lab=ready}
+C {lab_pin.sym} 4040 -190 0 1 {name=l402 sig_type=std_logic lab=ready_n}
+C {lab_pin.sym} 4040 -220 0 1 {name=l403 sig_type=std_logic lab=vdd}
+
+C {sky130_fd_pr/nfet_01v8.sym} 4020 140 0 0 {name=Mready_inv_n L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4040 110 0 1 {name=l404 sig_type=std_logic lab=ready_n}
+C {lab_pin.sym} 4000 140 0 0 {name=l405 sig_type=std_logic lab=ready}
+C {lab_pin.sym} 4040 170 0 1 {name=l406 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4040 140 0 1 {name=l407 sig_type=std_logic lab=vss}
+T {Inverter on ready, minimum width.
+L=1 for leakage, as in the NOR} 4000 190 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 5400 140 0 0 {name=Mhold_gate_n L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5420 110 0 1 {name=l408 sig_type=std_logic lab=gate_n}
+C {lab_pin.sym} 5380 140 0 0 {name=l409 sig_type=std_logic lab=ready_n}
+C {lab_pin.sym} 5420 170 0 1 {name=l410 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5420 140 0 1 {name=l411 sig_type=std_logic lab=vss}
+T {Holds the output nMOS off. L=4 leaks
+0.6 pA into gate_n at ff 70 C with
+ready high, about 1 uV of offset} 5380 190 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 5860 140 0 0 {name=Mhold_nref L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5880 110 0 1 {name=l412 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 5840 140 0 0 {name=l413 sig_type=std_logic lab=ready_n}
+C {lab_pin.sym} 5880 170 0 1 {name=l414 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5880 140 0 1 {name=l415 sig_type=std_logic lab=vss}
+T {Stops the tail and every sink. Clamped
+here rather than at bias_n, since nref
+alone decays for tens of us and the
+release reads nref} 5840 190 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 5860 -220 0 0 {name=Mhold_bias_p L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5880 -250 0 1 {name=l416 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5840 -220 0 0 {name=l417 sig_type=std_logic lab=release}
+C {lab_pin.sym} 5880 -190 0 1 {name=l418 sig_type=std_logic lab=bias_p}
+C {lab_pin.sym} 5880 -220 0 1 {name=l419 sig_type=std_logic lab=vdd}
+T {Turns Mfloat_p off while gate_p is held.
+Without it the held gate_p fed the hold
+on gate_n through Mfloat_p, 10.7 nA
+in power-down at ss 0 C} 5840 -170 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 4480 -220 0 0 {name=Mwait_set L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4500 -250 0 1 {name=l420 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4460 -220 0 0 {name=l421 sig_type=std_logic lab=ready}
+C {lab_pin.sym} 4500 -190 0 1 {name=l422 sig_type=std_logic lab=bias_wait}
+C {lab_pin.sym} 4500 -220 0 1 {name=l423 sig_type=std_logic lab=vdd}
+T {Sets bias_wait while
+ready is low} 4460 -170 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 4480 140 0 0 {name=Mwait_clear L=6 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4500 110 0 1 {name=l424 sig_type=std_logic lab=bias_wait}
+C {lab_pin.sym} 4460 140 0 0 {name=l425 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 4500 170 0 1 {name=l426 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4500 140 0 1 {name=l427 sig_type=std_logic lab=vss}
+T {Clears bias_wait once nref is back.
+Narrow and long, so that it waits for
+the full nref. A W=4 unit let go with
+nref 8% low and out overshot by 6%
+at ff 70 C} 4460 190 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 4940 -220 0 0 {name=Mrelease_p L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4960 -250 0 1 {name=l428 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4920 -220 0 0 {name=l429 sig_type=std_logic lab=bias_wait}
+C {lab_pin.sym} 4960 -190 0 1 {name=l430 sig_type=std_logic lab=release}
+C {lab_pin.sym} 4960 -220 0 1 {name=l431 sig_type=std_logic lab=vdd}
+
+C {sky130_fd_pr/nfet_01v8.sym} 4940 140 0 0 {name=Mrelease_n L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4960 110 0 1 {name=l432 sig_type=std_logic lab=release}
+C {lab_pin.sym} 4920 140 0 0 {name=l433 sig_type=std_logic lab=bias_wait}
+C {lab_pin.sym} 4960 170 0 1 {name=l434 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4960 140 0 1 {name=l435 sig_type=std_logic lab=vss}
+T {Squares up bias_wait, which
+falls over a few us} 4920 190 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 5400 -220 0 0 {name=Mhold_gate_p L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5420 -250 0 1 {name=l436 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5380 -220 0 0 {name=l437 sig_type=std_logic lab=release}
+C {lab_pin.sym} 5420 -190 0 1 {name=l438 sig_type=std_logic lab=gate_p}
+C {lab_pin.sym} 5420 -220 0 1 {name=l439 sig_type=std_logic lab=vdd}
+T {Keeps gate_p at vdd while gate_n
+recharges. Released with ready, the output
+pMOS came on and out overshot by 28%
+after a 5 us hold. Minimum size holds
+gate_p within 10 mV at ss 0 C and leaks
+2 fA into it at ff 70 C} 5380 -170 0 0 0.2 0.2 {}
+
