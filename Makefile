@@ -36,7 +36,7 @@ trim: netlist
 # each block's shortest deck and the trimmed macro at the crossings of the ranges, outside CI
 JOBS ?= 2
 .PHONY: crossings
-crossings: netlist
+crossings: extracted
 	$(PYTHON) -m amitrim.crossings -j $(JOBS) --output $(CURDIR)/doc/crossings.md
 
 trim-tester:

@@ -12,23 +12,22 @@
 .param ic_pgate={vdd}
 .param trip_ramp=0
 vsup supply 0 dc {vdd} pwl(0 {vdd}
-+ 1.2m {vdd} 1.202m 0 1.252m 0 1.254m {vdd}
-+ 2.5m {vdd} 2.502m 0.3 2.552m 0.3 2.554m {vdd}
-+ 3.8m {vdd} 3.802m 0.5 3.852m 0.5 3.854m {vdd}
-+ 5.1m {vdd} 5.102m 0.8 5.152m 0.8 5.154m {vdd}
-+ 6.4m {vdd} 6.402m 1.1 6.452m 1.1 6.454m {vdd}
-+ 7.7m {vdd} 7.702m 1.4 7.752m 1.4 7.754m {vdd}
-+ 9.0m {vdd} 9.002m 0.3 9.007m 0.3 9.009m {vdd}
-+ 10.3m {vdd} 10.302m 0.9 10.307m 0.9 10.309m {vdd}
-+ 11.6m {vdd} 11.602m 1.2 11.607m 1.2 11.609m {vdd}
-+ 12.9m {vdd} 12.902m 1.4 12.907m 1.4 12.909m {vdd}
-+ 14.2m {vdd} 14.21m 1.44 14.51m 1.44 14.52m {vdd}
-+ 15.8m {vdd} 15.9m 1.5 16.5m 1.5 16.6m {vdd})
-* The ripple. With dips=0 the sequence is cancelled, for the trip's ramp of 1 V/ms from the corner's
-* supply down to 1.0 V and for the en pulses on a steady supply.
++ 1.2m {vdd} 1.202m {vdd - dips * vdd} 1.252m {vdd - dips * vdd} 1.254m {vdd}
++ 2.5m {vdd} 2.502m {vdd - dips * (vdd - 0.3)} 2.552m {vdd - dips * (vdd - 0.3)} 2.554m {vdd}
++ 3.8m {vdd} 3.802m {vdd - dips * (vdd - 0.5)} 3.852m {vdd - dips * (vdd - 0.5)} 3.854m {vdd}
++ 5.1m {vdd} 5.102m {vdd - dips * (vdd - 0.8)} 5.152m {vdd - dips * (vdd - 0.8)} 5.154m {vdd}
++ 6.4m {vdd} 6.402m {vdd - dips * (vdd - 1.1)} 6.452m {vdd - dips * (vdd - 1.1)} 6.454m {vdd}
++ 7.7m {vdd} 7.702m {vdd - dips * (vdd - 1.4)} 7.752m {vdd - dips * (vdd - 1.4)} 7.754m {vdd}
++ 9.0m {vdd} 9.002m {vdd - dips * (vdd - 0.3)} 9.007m {vdd - dips * (vdd - 0.3)} 9.009m {vdd}
++ 10.3m {vdd} 10.302m {vdd - dips * (vdd - 0.9)} 10.307m {vdd - dips * (vdd - 0.9)} 10.309m {vdd}
++ 11.6m {vdd} 11.602m {vdd - dips * (vdd - 1.2)} 11.607m {vdd - dips * (vdd - 1.2)} 11.609m {vdd}
++ 12.9m {vdd} 12.902m {vdd - dips * (vdd - 1.4)} 12.907m {vdd - dips * (vdd - 1.4)} 12.909m {vdd}
++ 14.2m {vdd} 14.21m {vdd - dips * (vdd - 1.44)} 14.51m {vdd - dips * (vdd - 1.44)} 14.52m {vdd}
++ 15.8m {vdd} 15.9m {vdd - dips * (vdd - 1.5)} 16.5m {vdd - dips * (vdd - 1.5)} 16.6m {vdd})
+* The ripple, and for the trip alone a ramp of 1 V/ms from the corner's supply down to 1.0 V. With
+* dips=0 the sequence is flat, for the trip's ramp and for the en pulses on a steady supply.
 .param dips=1
-bsupply vdd supply v={dips} * 15m * sin(6.2832e5 * time) * u(time - 16.0m) * u(16.4m - time)
-+ + {1 - dips} * ({vdd} - v(supply))
+bsupply vdd supply v={dips * 15m} * sin(6.2832e5 * time) * u(time - 16.0m) * u(16.4m - time)
 + - {trip_ramp * (vdd - 1.0)} * min(max((time - 100u) * {1000 / (vdd - 1.0)}, 0), 1)
 .ic v(xdut.vcore)={ic_vcore} v(xdut.xcore.pgate)={ic_pgate}
 
@@ -110,9 +109,9 @@ foreach brownout_case 1 2 3
 
   * vref_ok over each dip, the sag and the ripple of case 1. A supply edge moves vref before the
   * supply reaches the trip, so no flag taken from the supply can fall first: over a dip below the
-  * trip the flag must come down, and from then on stay down while vref is outside 1 %. The time
-  * from the supply passing the trip to the flag's fall is printed, and so is vref's excursion
-  * over a dip above the trip, with the flag's state.
+  * trip, once the flag has been driven low (with the supply at 1.0 V or more), it must stay low
+  * while vref is outside 1 %. The time from the supply passing the trip to the flag's fall is
+  * printed, and so is vref's excursion over a dip above the trip, with the flag's state.
   if $brownout_case eq 1
     compose dip_start values 1.2m 2.5m 3.8m 5.1m 6.4m 7.7m 9.0m 10.3m 11.6m 12.9m 14.2m 15.8m
     compose dip_end values 1.254m 2.554m 3.854m 5.154m 6.454m 7.754m 9.009m 10.309m 11.609m 12.909m 14.52m 16.6m
@@ -127,7 +126,7 @@ foreach brownout_case 1 2 3
       let to = dip_end[k] + 1.2m
       let window = (time ge from) * (time le to)
       let floor_v = dip_floor[k]
-      let down = vecmin(time + 1 - window * (flag_high eq 0))
+      let down = vecmin(time + 1 - window * (v(vref_ok) lt v(vdd) / 2) * (v(vdd) ge 1.0))
       let stay = 1e6 * vecmax(integ(window * (time ge down) * flag_high * flag_outside))
       let excursion = 100 * vecmax(window * abs(v(vref) - $brownout_trimmed)) / $brownout_trimmed
       if floor_v lt $brownout_trip

@@ -58,11 +58,14 @@ set readyoff {1 1}
 set readyinput {0.42 4}
 set readyoutup {0.84 0.5}
 set readyoutdown {0.42 0.5}
+set readylimit {0.42 20}
+set readycap {9 9}
 set flagsink {1 20}
 set flagreset {0.42 1}
 set flagmirror {1 4}
 set flagcap {12 12}
 set flaginput {0.42 4}
+set flaglag {2 0.5}
 set flagup {0.84 0.5}
 set flagdown {0.42 0.5}
 foreach {name model size nets} {
@@ -92,8 +95,10 @@ foreach {name model size nets} {
     mready_off n readyoff {ready_ramp enb vss}
     mready_n_up p readyinput {vdd ready_ramp ready_n}
     mready_n_down n readyinput {ready_n ready_ramp vss}
-    mready_up p readyoutup {vdd ready_n ready}
+    mready_limit p readylimit {vdd pgate ready_up}
+    mready_up p readyoutup {ready_up ready_n ready}
     mready_down n readyoutdown {ready ready_n vss}
+    mready_cap n readycap {vss ready vss}
     mok_sink n flagsink {ok_bias ngate vss}
     mok_mirror p flagmirror {vdd ok_bias ok_bias}
     mok_source1 p flagmirror {vdd ok_bias source2}
@@ -103,6 +108,7 @@ foreach {name model size nets} {
     mok_cap n flagcap {vss ok_ramp vss}
     mok_n_up p flaginput {vdd ok_ramp unsettled}
     mok_n_down n flaginput {unsettled ok_ramp vss}
+    mok_lag l flaglag {vdd ready unsettled}
     mflag_up_en p flagup {vdd enb flag}
     mflag_up_low p flagup {flag supply_low flag_low}
     mflag_up_ok p flagup {flag_low unsettled vref_ok}
@@ -137,11 +143,11 @@ set mirror_n {{dn m2u m2l m2u m1 m2u m2l m2u dn} {dn m2u m2u m2u m2u dn mok_sink
 set startup_n {mlow_down mlow_hold mlow_sink mlow_sink mlow_sink mlow_extra mlow_clear}
 # msv ends the start-up row so that vcore's track in the last channel clears the control row's nets
 set startup_caps {mrc mok_cap msv}
-set control_n {men_down mngate_off mready_off mready_n_down mready_down mok_reset mok_n_down
+set control_n {men_down mngate_off mready_off mready_n_down mready_down mready_cap mok_reset mok_n_down
     mflag_down_ok mflag_down_en mflag_down_low mrn msi minj_en}
 set startup_p {mlow_sense mlow_up mrp msu4 msu3 msu2 msu1}
 set mirror_p {{dp mp4 mp2 mp6 mp1 mp4 dp} {dp mp4 mp1 mp7 mp2 mp4 dp}}
-set control_p {men_up mkick_off mpgate_off mready_n_up mready_up mok_mirror mok_source1 mok_source2 mok_source3 mok_n_up mflag_up_en
+set control_p {men_up mkick_off mpgate_off mready_n_up mready_limit mready_up mok_mirror mok_source1 mok_source2 mok_source3 mok_n_up mok_lag mflag_up_en
     mflag_up_low mflag_up_ok}
 
 # Buses on metal3: west of the block for the rows beside the array, east of the array for its nets.

@@ -193,7 +193,7 @@ C {lab_pin.sym} 3020 -450 0 1 {name=lp44 sig_type=std_logic lab=vss}
 T {ready_ramp rises at a few mV/us, so the first inverter is long
 to keep its crowbar current under a microamp while it passes mid-rail} 3060 -640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 -300 0 0 {name=Mready_up L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 -330 0 1 {name=lp45 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3020 -330 0 1 {name=lp45 sig_type=std_logic lab=ready_up}
 C {lab_pin.sym} 2980 -300 0 0 {name=lp46 sig_type=std_logic lab=ready_n}
 C {lab_pin.sym} 3020 -270 0 1 {name=lp47 sig_type=std_logic lab=ready}
 C {lab_pin.sym} 3020 -300 0 1 {name=lp48 sig_type=std_logic lab=vdd}
@@ -202,8 +202,21 @@ C {lab_pin.sym} 3020 -180 0 1 {name=lp49 sig_type=std_logic lab=ready}
 C {lab_pin.sym} 2980 -150 0 0 {name=lp50 sig_type=std_logic lab=ready_n}
 C {lab_pin.sym} 3020 -120 0 1 {name=lp51 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3020 -150 0 1 {name=lp52 sig_type=std_logic lab=vss}
-T {drives the buffer's hold and pull and the top's wiring, about 0.1 pF.
-The hold, the pull and the flag's delay all take this one ready} 3060 -340 0 0 0.2 0.2 {}
+T {drives the buffer's hold and pull and the top's wiring. The hold, the pull
+and the flag's delay all take this one ready} 3060 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 -300 0 0 {name=Mready_limit L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3420 -330 0 1 {name=lp701 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3380 -300 0 0 {name=lp702 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 3420 -270 0 1 {name=lp703 sig_type=std_logic lab=ready_up}
+C {lab_pin.sym} 3420 -300 0 1 {name=lp704 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 -150 0 0 {name=Mready_cap L=9 W=9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3420 -180 0 1 {name=lp705 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3380 -150 0 0 {name=lp706 sig_type=std_logic lab=ready}
+C {lab_pin.sym} 3420 -120 0 1 {name=lp707 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3420 -150 0 1 {name=lp708 sig_type=std_logic lab=vss}
+T {ready rises through a copy of IP into about 0.8 pF, some 10 mV/us, and falls at once.
+So a supply that returns fast from a dip leaves ready half a volt under vdd for a few
+us, and the buffer's lvt hold clamps gate_p while the loop recovers its headroom} 3460 -340 0 0 0.2 0.2 {}
 T {vref_ok} 3800 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3800 -450 0 0 {name=Mok_sink L=20 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3820 -480 0 1 {name=lp601 sig_type=std_logic lab=ok_bias}
@@ -280,6 +293,14 @@ C {lab_pin.sym} 4620 120 0 1 {name=lp505 sig_type=std_logic lab=vref_ok}
 C {lab_pin.sym} 4580 150 0 0 {name=lp506 sig_type=std_logic lab=supply_low}
 C {lab_pin.sym} 4620 180 0 1 {name=lp507 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4620 150 0 1 {name=lp508 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4200 600 0 0 {name=Mok_lag L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4220 570 0 1 {name=lp800 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4180 600 0 0 {name=lp801 sig_type=std_logic lab=ready}
+C {lab_pin.sym} 4220 630 0 1 {name=lp802 sig_type=std_logic lab=unsettled}
+C {lab_pin.sym} 4220 600 0 1 {name=lp803 sig_type=std_logic lab=vdd}
+T {Forces unsettled high while ready lags vdd by an lvt threshold, so a supply that
+returns fast from a dip the sense could not see (the core's current collapses below
+about 1 V) finds the flag low, not the state it had before the dip} 4260 560 0 0 0.2 0.2 {}
 T {NOR of unsettled, enb and supply_low drives the pin. en reaches it through one
 inverter, so the flag falls before the power-down pull moves vref, and the sense
 takes it down at once, also while a supply returning from a deep dip is still too
