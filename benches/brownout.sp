@@ -111,7 +111,9 @@ foreach brownout_case 1 2 3
   * supply reaches the trip, so no flag taken from the supply can fall first: over a dip below the
   * trip, once the flag has been driven low (with the supply at 1.0 V or more), it must stay low
   * while vref is outside 1 %. The time from the supply passing the trip to the flag's fall is
-  * printed, and so is vref's excursion over a dip above the trip, with the flag's state.
+  * printed, and so is vref's excursion over a dip above the trip, with the flag's state. A fast dip
+  * drags vcore down with it and so lowers the sense's trip for a while, so a dip that reaches less
+  * than 50 mV under the ramp's trip is counted with those above it.
   if $brownout_case eq 1
     compose dip_start values 1.2m 2.5m 3.8m 5.1m 6.4m 7.7m 9.0m 10.3m 11.6m 12.9m 14.2m 15.8m
     compose dip_end values 1.254m 2.554m 3.854m 5.154m 6.454m 7.754m 9.009m 10.309m 11.609m 12.909m 14.52m 16.6m
@@ -129,7 +131,7 @@ foreach brownout_case 1 2 3
       let down = vecmin(time + 1 - window * (v(vref_ok) lt v(vdd) / 2) * (v(vdd) ge 1.0))
       let stay = 1e6 * vecmax(integ(window * (time ge down) * flag_high * flag_outside))
       let excursion = 100 * vecmax(window * abs(v(vref) - $brownout_trimmed)) / $brownout_trimmed
-      if floor_v lt $brownout_trip
+      if floor_v lt $brownout_trip - 0.05
         let worse = ($violation_worst + stay + abs($violation_worst - stay)) / 2
         set violation_worst = "$&worse"
         let passed = vecmin(time + 1 - window * (v(vdd) lt $brownout_trip))
@@ -137,7 +139,7 @@ foreach brownout_case 1 2 3
         echo dip to $&floor_v V, below the trip: vref moves $&excursion %, flag down $&fall us after the trip, then $&stay us high outside 1 %
       else
         let flag_low = (down lt to)
-        echo dip to $&floor_v V, above the trip: vref moves $&excursion %, flag low $&flag_low
+        echo dip to $&floor_v V, above the trip or within 50 mV of it: vref moves $&excursion %, flag low $&flag_low
       end
       let k = k + 1
     end

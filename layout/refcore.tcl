@@ -65,7 +65,6 @@ set flagreset {0.42 1}
 set flagmirror {1 4}
 set flagcap {12 12}
 set flaginput {0.42 4}
-set flaglag {2 0.5}
 set flagup {0.84 0.5}
 set flagdown {0.42 0.5}
 foreach {name model size nets} {
@@ -108,7 +107,6 @@ foreach {name model size nets} {
     mok_cap n flagcap {vss ok_ramp vss}
     mok_n_up p flaginput {vdd ok_ramp unsettled}
     mok_n_down n flaginput {unsettled ok_ramp vss}
-    mok_lag l flaglag {vdd ready unsettled}
     mflag_up_en p flagup {vdd enb flag}
     mflag_up_low p flagup {flag supply_low flag_low}
     mflag_up_ok p flagup {flag_low unsettled vref_ok}
@@ -147,7 +145,7 @@ set control_n {men_down mngate_off mready_off mready_n_down mready_down mready_c
     mflag_down_ok mflag_down_en mflag_down_low mrn msi minj_en}
 set startup_p {mlow_sense mlow_up mrp msu4 msu3 msu2 msu1}
 set mirror_p {{dp mp4 mp2 mp6 mp1 mp4 dp} {dp mp4 mp1 mp7 mp2 mp4 dp}}
-set control_p {men_up mkick_off mpgate_off mready_n_up mready_limit mready_up mok_mirror mok_source1 mok_source2 mok_source3 mok_n_up mok_lag mflag_up_en
+set control_p {men_up mkick_off mpgate_off mready_n_up mready_limit mready_up mok_mirror mok_source1 mok_source2 mok_source3 mok_n_up mflag_up_en
     mflag_up_low mflag_up_ok}
 
 # Buses on metal3: west of the block for the rows beside the array, east of the array for its nets.

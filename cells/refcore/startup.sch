@@ -293,14 +293,6 @@ C {lab_pin.sym} 4620 120 0 1 {name=lp505 sig_type=std_logic lab=vref_ok}
 C {lab_pin.sym} 4580 150 0 0 {name=lp506 sig_type=std_logic lab=supply_low}
 C {lab_pin.sym} 4620 180 0 1 {name=lp507 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4620 150 0 1 {name=lp508 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4200 600 0 0 {name=Mok_lag L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 4220 570 0 1 {name=lp800 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 4180 600 0 0 {name=lp801 sig_type=std_logic lab=ready}
-C {lab_pin.sym} 4220 630 0 1 {name=lp802 sig_type=std_logic lab=unsettled}
-C {lab_pin.sym} 4220 600 0 1 {name=lp803 sig_type=std_logic lab=vdd}
-T {Forces unsettled high while ready lags vdd by an lvt threshold, so a supply that
-returns fast from a dip the sense could not see (the core's current collapses below
-about 1 V) finds the flag low, not the state it had before the dip} 4260 560 0 0 0.2 0.2 {}
 T {NOR of unsettled, enb and supply_low drives the pin. en reaches it through one
 inverter, so the flag falls before the power-down pull moves vref, and the sense
 takes it down at once, also while a supply returning from a deep dip is still too
