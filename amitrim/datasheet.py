@@ -330,6 +330,44 @@ def startup_peaks(folder):
     return peaks
 
 
+def bench_runs(folder, bench, names):
+    """What each run of one bench printed, by (corner, sample), sample None for the corner's own run."""
+    runs = {}
+    for log in sorted((folder / "spec" / bench).glob("*/run.log")):
+        printed = figures(log.read_text())
+        missing = [name for name in names if name not in printed]
+        if missing:
+            raise DatasheetError(f"{log} prints no {', '.join(missing)}")
+        sample = re.search(r"_sample_(\d+)", log.parent.name)
+        runs[log.parent.name.split("_")[0], int(sample[1]) if sample else None] = (printed, log)
+    if not runs:
+        raise DatasheetError(f"{folder / 'spec' / bench} holds no run of the {bench} bench")
+    return runs
+
+
+# the brownout deck's dips, supply sag and ripple, in the order that it prints them
+DIPS = ["0 V, 50 us", "0.3 V, 50 us", "0.5 V, 50 us", "0.8 V, 50 us", "1.1 V, 50 us", "1.4 V, 50 us",
+        "0.3 V, 5 us", "0.9 V, 5 us", "1.2 V, 5 us", "1.4 V, 5 us", "1.44 V, 300 us",
+        "1.5 V with 30 mV of ripple at 100 kHz"]
+DIP = re.compile(r"^dip to ([\d.]+) V,? (below the trip|above the trip or within 50 mV of it): vref moves "
+                 r"([-+\d.eE]+) %,? (?:flag low (\d)|flag down ([-+\d.eE]+) us after the trip,? then ([-+\d.eE]+) us "
+                 r"high outside 1 %)\s*$", re.M)
+
+
+def dips(log):
+    """Each dip of a brownout log: (label, below the trip, vref's excursion in %, whether the flag was low, its fall
+    after the trip in us or None)."""
+    text = log.read_text()
+    found = DIP.findall(text)
+    if len(found) != len(DIPS):
+        raise DatasheetError(f"{log} prints {len(found)} dip lines, not the deck's {len(DIPS)}")
+    result = []
+    for label, (_, side, excursion, low, fall, _) in zip(DIPS, found):
+        below = side == "below the trip"
+        result.append((label, below, float(excursion), True if below else low == "1", float(fall) if below else None))
+    return result
+
+
 def yield_headline(path):
     """The first table of the recorded trim yield, or failing that its first paragraph with a figure."""
     if not path.is_file():
@@ -689,7 +727,88 @@ def sample_table(samples):
     return "\n".join(lines)
 
 
-def document(run, known, results, samples, peaks, headline, step, curves):
+def power_section(folder, label):
+    """Power-down, the supply-low sense and vref_ok, from the run's sense, openpins, brownout, startup and loadstep
+    benches."""
+    sense = bench_runs(folder, "sense", ("trip_v", "release_v", "hysteresis_mv", "dropout_v", "core_dropout_v",
+                                         "fall_us", "flag_delay_us"))
+    down = bench_runs(folder, "openpins", ("powerdown_open_na", "powerdown_driven_na"))
+    brown = bench_runs(folder, "brownout", ("trip_v", "flag_fall_us"))
+    start = bench_runs(folder, "startup", ("flag_delay_us", "flag_rise_us"))
+    load = bench_runs(folder, "loadstep", ("droop_mv", "flag_up"))
+    names = sorted({corner for corner, sample in sense if sample is None}, key=corner_order)
+    if not names:
+        raise DatasheetError(f"{folder / 'spec/sense'} holds no run at a corner's own conditions")
+
+    rows = ["| Corner | Trip (V) | Trip over the samples (V) | Release (V) | Hysteresis (mV) | vcore's dropout (V) "
+            "| vref_ok falls after the trip (us) |", "|---|---|---|---|---|---|---|"]
+    for name in names:
+        own = sense[name, None][0]
+        samples = [printed["trip_v"] for (corner, sample), (printed, _) in sense.items()
+                   if corner == name and sample is not None]
+        spread_text = "not run"
+        if len(samples) >= 2:
+            trips = spread(samples)
+            spread_text = (f"{trips.low:.3f} to {trips.high:.3f} over {trips.count}, sigma "
+                           f"{1e3 * float(np.std(samples, ddof=1)):.1f} mV")
+        rows.append(f"| {name} | {own['trip_v']:.3f} | {spread_text} | {own['release_v']:.3f} | "
+                    f"{own['hysteresis_mv']:.1f} | {own['core_dropout_v']:.3f} | {own['fall_us']:.2f} |")
+
+    flag = ["| Corner | Power-down current, pins driven (nA) | Pins open (nA) | vref_ok after vref enters its 1 % band, "
+            "100 us ramp (us) | The same, slow supply ramp (us) | vref_ok at its lowest during a 5 uA load step |",
+            "|---|---|---|---|---|---|"]
+    for name in names:
+        pins = next((printed for (corner, sample), (printed, _) in down.items() if corner == name), None)
+        ramp = next((printed for (corner, sample), (printed, _) in start.items() if corner == name), None)
+        step = next((printed for (corner, sample), (printed, _) in load.items() if corner == name), None)
+        cells = [f"{pins['powerdown_driven_na']:.2f}" if pins else "not run",
+                 f"{pins['powerdown_open_na']:.2f}" if pins else "not run",
+                 f"{ramp['flag_delay_us']:.0f}" if ramp else "not run",
+                 f"{sense[name, None][0]['flag_delay_us']:.0f}",
+                 f"{step['flag_up']:.3f} of vdd" if step else "not run"]
+        flag.append(f"| {name} | " + " | ".join(cells) + " |")
+
+    dip_corners = sorted({corner for corner, sample in brown if sample is None}, key=corner_order)
+    table = {name: dips(brown[name, None][1]) for name in dip_corners}
+    lines = ["| Supply event | " + " | ".join(dip_corners) + " |", "|---|" + "---|" * len(dip_corners)]
+    for index, event in enumerate(DIPS):
+        cells = []
+        for name in dip_corners:
+            _, below, excursion, low, fall = table[name][index]
+            state = (f"below the trip, vref_ok down {fall:.1f} us after it" if below else
+                     "vref_ok dips low" if low else "vref_ok stays high")
+            cells.append(f"{excursion:.1f} %, {state}")
+        lines.append(f"| {event} | " + " | ".join(cells) + " |")
+    trips = ", ".join(f"{brown[name, None][0]['trip_v']:.3f} V at {name}" for name in dip_corners)
+
+    return f"""## Power-down and vref_ok
+
+en must be driven, from logic on vdd (tie it to vdd for a reference that is always on), because it has no pull of its own: a pull from the core's mirrors would vanish in power-down, and one gated from a rail draws microamps. With en low the core's mirrors go to their rails, the start-up is held ready to fire, ready falls, the buffer holds its output pMOS off and a pull takes vref to vss, and each code pin's NAND2 with en keeps an open pin from drawing current. When en rises the injector starts the core as on a supply ramp.
+
+vref_ok is a power-good flag. It is low in power-down, during start-up and while the supply is below the supply-low sense's trip, and it rises a fixed delay after the core's ready, longer than the buffer takes to settle once its hold lets go. The integrator must treat vref_ok low as a brown-out. The flag comes from the core, so it cannot see a load step, a supply step or a dip that stays above the trip; vref's excursions in those cases are given below instead.
+
+Every figure in this section comes from the {label}, extracted, and is read from the logs of its benches.
+
+### Supply-low sense
+
+The sense is an lvt pfet from vdd with its gate at vcore, against a sink of three copies of the core's current, so it trips where vdd falls below vcore plus that pfet's VSG. Once tripped a fourth sink unit joins, which gives the hysteresis. The trip and release are read on a ramp of 0.5 V/ms after the trim, and vcore's dropout is the lowest supply at which vcore stays within 1 % of its level. The slow corner's samples are the mismatch runs of the sense_release row.
+
+{chr(10).join(rows)}
+
+### Power-down and the flag's timing
+
+{chr(10).join(flag)}
+
+### vref on supply dips, a sag and ripple
+
+The brownout deck's events, each from the corner's own supply, with vref's largest excursion from its trimmed level within 1.2 ms of the event and the flag's state. Its own ramp put the trip at {trips}. A fast dip drags vcore down with it and so lowers the trip for a while, and a dip that reaches less than 50 mV under the ramp's trip is listed with those above it. Below 1.0 V of supply no logic on vdd reads a level, so a deep dip's flag is counted as driven low only once it is below half the supply with 1.0 V or more of supply, which for a dip to under 1.0 V is on the supply's return.
+
+{chr(10).join(lines)}
+
+"""
+
+
+def document(run, known, results, samples, peaks, headline, step, curves, power):
     idd_tt = row_values(run, "supply_current")[0]["value"]
     idd_fast = results["idd-fast"][1]["current_ua"]
     worst_peak = max(peaks, key=peaks.get)
@@ -717,6 +836,8 @@ amitrimref is a trimmed 1.000 V nanopower voltage reference for the power-manage
 | vss | ground | substrate and return |
 | vref | output | 1.000 V after trim, sources 0 to 5 uA into 20 pF |
 | t4 to t0 | input | static trim code at CMOS levels of vdd (31 gives the highest output, and an open pin reads as the mid-scale code 16) |
+| en | input | high for on, low for power-down, at CMOS levels of vdd; it has no pull and must be driven |
+| vref_ok | output | power-good flag at CMOS levels of vdd, high once the reference has started and settled |
 
 ## Electrical characteristics
 
@@ -787,6 +908,7 @@ No row limits the figures below, but an integrator needs them. The droop is meas
 
 The code pins must be driven from logic on vdd with edges under 1 us. A code that changes slowly lets both halves of the switch tree conduct for a while, and in the first circuit vref then rose by 38 mV for 24 us.
 
+{power}
 ## Layout
 
 ![macro layout](amitrimref_layout.png)
@@ -807,6 +929,7 @@ def main(argv=None):
         run = read_run(Path(args.run).resolve())
         samples = trim_samples(run.folder)
         peaks = startup_peaks(run.folder)
+        power = power_section(run.folder, run.label)
         headline = yield_headline(YIELD)
         if not (DOC / "amitrimref_layout.png").is_file():
             raise DatasheetError(f"{DOC / 'amitrimref_layout.png'} is missing; layout/render.py draws it from the GDS")
@@ -825,7 +948,7 @@ def main(argv=None):
                     plot_loadstep(data, step, known["slow"], ours),
                     plot_loop(results, ours),
                     plot_samples(samples, f"Extracted, {run.label}.")]
-        (DOC / "datasheet.md").write_text(document(run, known, results, samples, peaks, headline, step, curves))
+        (DOC / "datasheet.md").write_text(document(run, known, results, samples, peaks, headline, step, curves, power))
     except (DatasheetError, SpiceError) as error:
         sys.exit(f"error: {error}")
     for path in pictures:

@@ -57,8 +57,8 @@ let trip_stop = 100u + ($trim_corner_vdd - 1.0) / 1000
 tran 1u $&trip_stop
 let low_excess = v(xdut.xcore.supply_low) - v(vdd) / 2
 meas tran t_trip when low_excess=0 rise=1
-meas tran trip_v find v(vdd) at=t_trip
-set brownout_trip = "$&trip_v"
+meas tran ramp_trip_v find v(vdd) at=t_trip
+set brownout_trip = "$&ramp_trip_v"
 echo trip on a 1 V/ms ramp: $brownout_trip V
 alterparam trip_ramp=0
 alterparam dips=1

@@ -136,3 +136,35 @@ def test_configured_rows_of_an_extracted_run_read_as_extracted():
     assert datasheet.source(run, [{"netlist": "configured"}]) == "extracted"
     with pytest.raises(DatasheetError, match="netlist kind it does not explain: layout"):
         datasheet.source(run, [{"netlist": "layout"}])
+
+
+POWER = CASES / "datasheet_power"
+
+
+def test_dips_read_in_the_deck_order():
+    found = datasheet.dips(POWER / "spec/brownout/tt/run.log")
+    assert [entry[0] for entry in found] == datasheet.DIPS
+    assert found[0] == ("0 V, 50 us", True, 99.9, True, 0.25)
+    assert found[5] == ("1.4 V, 50 us", False, 6.05, False, None)
+    assert found[8] == ("1.2 V, 5 us", False, 3.51, True, None)
+
+
+def test_a_brownout_log_missing_dips_is_refused():
+    with pytest.raises(DatasheetError, match="7 dip lines"):
+        datasheet.dips(POWER / "short.log")
+
+
+def test_bench_runs_by_corner_and_sample():
+    runs = datasheet.bench_runs(POWER, "sense", ("trip_v", "hysteresis_mv"))
+    assert set(runs) == {("slow", None), ("slow", 1), ("slow", 2)}
+    assert runs["slow", 1][0]["trip_v"] == pytest.approx(1.4201)
+
+
+def test_a_run_that_prints_no_figure_is_refused():
+    with pytest.raises(DatasheetError, match="slow_sample_2/run.log prints no release_v"):
+        datasheet.bench_runs(POWER, "sense", ("trip_v", "release_v"))
+
+
+def test_a_bench_with_no_runs_is_refused():
+    with pytest.raises(DatasheetError, match="no run of the loop bench"):
+        datasheet.bench_runs(POWER, "loop", ("pm_deg",))

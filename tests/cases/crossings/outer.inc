@@ -1,0 +1,2 @@
+vouter outer 0 1
+.include tests/cases/crossings/inner.inc

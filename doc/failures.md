@@ -20,6 +20,17 @@ Each failure met while designing, with its cause and the fix. Block figures come
 - **The trimmed output's drift curve had its vertex near 20 C** at every corner, so its box drift was 15 to 17 ppm/C where the same curvature centred gives about 9. A slightly wider M4 lowers the PTAT part of its VGS. W 2.2 um overshot to a vertex near 48 C (17.4 ppm/C on vcore at tt), W 2.1 um puts it at 33 to 35 C and the trimmed output at 9.4 to 9.5 ppm/C (drift bench, every corner, schematic core).
 - **The drawn sense node carried 70 fF of wiring**, 26 fF of it beside supply_low and 16 fF beside vcore, because its devices sat at the far ends of three rows from the bus field. At 0.9 V of supply the sink's few nanoamps could not pull it down within a 5 us dip, so the sense never tripped and vref came back at 1.072 times its trimmed level (tt, extracted core). The sink moved from the sinks row to the start-up row, and every sense device now sits at the bus field's end of its row: 23 fF, and a peak of 1.035 after the same dip.
 
+### Power-down, hysteresis and vref_ok
+
+- **At sf a 5 us dip to 0.9 V returned with a peak of 1.057 times the trimmed level** (extracted core). The sense's single sink unit, its current already down to a fifth of IP at 0.9 V of supply, slewed supply_ok at 0.1 V/us, so the sense tripped only as the supply came back. Three sink units and a pfet of W 0.84 um slew it three times as fast, and the same dip peaks at 1.004 (dip deck at sf, extracted core).
+- **Two hysteresis units on two sink units gave 61 mV of hysteresis** (schematic core, slow), since the sense pfet sits in moderate inversion at its trip, where its VSG moves more than n VT ln 2 for twice the current. One unit at L 15 gave 23 mV on the schematic and 28 to 32 mV extracted, and at L 18 it is 25 to 27 mV extracted (sense bench, every corner).
+- **The flag's first delay was too short at every corner.** Four series pfets of W 0.42 um on pgate sit in the low-threshold bin and gave about 8 nA, so vref_ok rose 180 us after ready at the slow corner while the buffer needed 340 us to settle, 188 us with the flag high and vref outside 1 % (sense bench, schematic core). An nfet of W 1 um, L 20 um on ngate gives about IP/10 in the wide bin.
+- **A delay node discharged from vdd read as settled on a supply ramp from zero**, where every node starts at zero, so vref_ok rose at 0.9 V of supply and stayed up for 0.1 to 1.1 us while vref was still rising (startup bench). The node now charges up from zero through a pMOS mirror of the nfet sink, three units in series, and a supply ramp starts it as not settled.
+- **A gate capacitor to vdd on the delay node shortened the delay to a few tens of us**, since a pMOS gate capacitor is large only once the node is a threshold below vdd. It was meant to lift the node with a supply returning from a deep dip. Dropped, and the nfet gate capacitor to vss kept.
+- **vref_ok came back high for 0.2 to 1 us on the return from a dip under 0.9 V**, before the ready chain had cleared the delay, because at that supply the chain's long inverters switch slowly (brownout deck, every corner). The flag's NOR takes supply_low as a third input, which is high through the dip and the return.
+- **The squared-up ready lost a clamp that the slow one gave by accident.** The old hold pfet's gate sat on ready's 0.8 pF, which lagged a returning supply by about 0.5 V, so the hold clamped gate_p while the loop recovered. With a ready that follows vdd at once, a 50 us dip to 1.4 V at fast returned with a peak of 1.088. ready now rises through a copy of IP into 0.8 pF at about 10 mV/us and falls at once, and the same dip peaks at 1.034 (brownout deck at fast, extracted).
+- **A device that held the flag low while ready lagged vdd let it rise again before vref.** On a 50 us dip to 1.1 V at fast, just under the ramp's trip, it took vref_ok low on the return and released it as ready caught up, 30 us before vref was back within 1 %. Dropped, and the flag is counted only once driven low.
+
 ## Buffer
 
 - **DC loop gain of 60.8 dB at tt in the first cut.** The lvt nMOS in weak inversion keeps a drain conductance near 4 nS whatever its length. Cascodes on the pair and a standard pfet bias mirror raised the gain above 70 dB on the block.
@@ -32,6 +43,7 @@ Each failure met while designing, with its cause and the fix. Block figures come
 - **A smaller rise capacitor looked like a cure for the peak after a dip.** With Crise at 10 by 10 um the 5 us dips at tt peaked at 1.00 to 1.02 instead of up to 1.10, and at 22 and 31 um they peaked higher still. With the supply-low sense in place the drawn 15.6 um gives the same peaks, so Crise stays as it was, and the supply-step response that it was sized for is unchanged.
 - **The input pair could not be a common centroid** with one W 4 um device a side. Each side is an instance array of two W 2 um units in an A B B A row with dummies (offset without mismatch 0.16 to 0.54 mV on the buffer's own bench).
 - **A planted slip in the output nMOS (L 0.6 um for 6 um) raised the supply current only to 0.78 uA**, below the 1.0 uA that the row could see, because the pMOS side of the class-AB loop sets the output pair's quiescent current and the wider nMOS only pulls gate_n down. The supply-current fault drops the digit in the output pMOS instead (L 0.5 um for 2.5 um), which draws 3.11 uA (idd at tt, run outside signoff's fault check).
+- **A held buffer pulled vref to zero within 5 us** of ready falling, at every corner. With gate_p at vdd the class-AB floating pair lifted gate_n to near vdd and the output nMOS discharged vref, so a sag under the sense's trip blanked the reference. The output nMOS is now held off while ready is low and vref decays through the ladder (to 0.9 V in about 11 us and to 0.5 V in 126 to 166 us). Holding gate_n and the sinks alone let the output pMOS come on while gate_n recharged, and vref overshot to 1.28 times its level after a 5 us hold, so gate_p stays held after ready rises until the sinks' bias is back.
 
 ## Ladder
 
@@ -40,6 +52,7 @@ Each failure met while designing, with its cause and the fix. Block figures come
 - **fb read 0.048% off at one code** under the default reltol at a high-impedance node. The ladder deck runs with tight tolerances.
 - **A single pfet of W 1, L 20 on ibias gave a pull of 7.5 nA instead of 2.5 nA**, since its narrower model bin has a lower threshold than Mbias. The pull-up is seven pfets of W 4, L 19 in series, in Mbias's own bin (2.06 nA at every corner).
 - **Pull-downs at 1:1 with their diode drew 2.39 nA at tt and 2.88 nA at fast** from a pin driven to vdd, through the drain voltage. They are L 12 against the diode's L 10 (2.01 and 2.42 nA).
+- **The first drawing of the NAND2s shorted their stack nodes and t4b to vdd**, with the pMOS in line with the nMOS over one channel. LVS caught it, and the pMOS sit 0.65 um to the right of the nMOS.
 
 ## Simulation of the whole macro
 
@@ -55,9 +68,13 @@ Each failure met while designing, with its cause and the fix. Block figures come
 - **A let vector made in one analysis was missing in the next**, since every analysis opens a plot of its own. Values carried across analyses go in variables or the const plot (a string variable rounds to six digits).
 - **ngspice's @ probe cannot name a device of an instance array**, since it ends the name at the first ], so array units are listed with show in the block decks.
 - **The extracted ladder lost the tap nodesets** that ladder.spice held inside its subcircuit, so false operating points fell back to op.inc's 2 ms transient more often. The string now sits at the ladder's own level, where the extraction keeps the tap names, and the nodesets are deck includes typed out by ladder_gen.py (benches/ladder_nodeset.inc for the macro, ladder_nodeset_blocks.inc for decks that place the blocks). Refused operating points over trim, drift, line and idd at tt, slow and fast fell from 27 to 10, and the set's wall time from 101 s to 75 s (buffer and ladder extracted, schematic core).
+- **The core's current, read as the branch current of a 0 V source under a probe pfet, alternated by 10 % from step to step**, the ringing of trap integration in source currents, and a wake-up judged on it never ended. The probe's drain goes into 1 MOhm and its voltage is read.
+- **A supply source that cancelled the dip sequence by subtracting it through v(supply) broke every operating point of the brownout deck**, at the trim already. The dip levels are parameter expressions instead, which go flat with dips=0.
+- **The en pulses of the brownout deck ran into its dip sequence**, which starts 1.2 ms into every transient, so the short pulses never woke up in the window. Those transients run on a flat supply.
 
 ## Model
 
 - **The buffer's block fit stopped at the fast corner**: the closed loop through the ladder landed in a false state (vref 1.80 V, inp - fb 706 mV) at code 8. Every block operating point of the fit is now refused unless the core runs, fb lies inside the string or the loop regulates, and is then taken again by a transient from zero, as in the trim.
 - **A buffer with a 15 mV systematic offset was refused as out of regulation**, since the trim took fb within 10 mV of vcore as the sign of a true operating point. The window is now 50 mV, which still refuses every false state seen (they miss by hundreds of millivolts) and lets the model's offset row judge the offset.
 - **A deck with an undefined parameter stopped ngspice at its y/n question** in pipe mode, and the session waited on it. The model deck lacked `.param code`, which the code-pin sources read.
+- **The fit's supply current came out 1.115 uA at fast where the macro draws 0.695 uA.** When ngspice refuses a Newton point and falls back to its transient operating point, the point has the right node voltages but not the right branch currents: the buffer deck's op read 1.005 uA, and a transient from the same point drew 0.582 uA. Every supply current of the fit, and the bias fed to the buffer deck, is now the average of the last 100 us of a 400 us transient.
