@@ -404,7 +404,8 @@ foreach {net members} $nets {
         }
         set low [tcl::mathfunc::min {*}$reached]
         set high [tcl::mathfunc::max {*}$reached]
-        vwire metal3 $x $low $high
+        # as wide as the via pads, so that two entries close together leave no notch between pads (m3.2)
+        vwire metal3 $x $low $high 0.5
         if {$bus ne ""} {stack metal2 metal3 $x $bus}
         if {$net in $outputs} {
             rect metal3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] $low

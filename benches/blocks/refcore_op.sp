@@ -57,7 +57,7 @@ let gmid_mp7 = @m.xcore.xtlbias.xmp7.msky130_fd_pr__pfet_01v8[gm] / @m.xcore.xtl
 print gmid_m1 gmid_m4 gmid_m6 gmid_m7 gmid_mp7
 
 * startup after release
-let kick_v = v(xcore.xstartup.kick)
+let kick_v = v(xcore.kick)
 let inject_pa = 1e12 * @m.xcore.xstartup.xmsi.msky130_fd_pr__nfet_01v8[id]
 let pullup_pa = 1e12 * @m.xcore.xstartup.xmsu4.msky130_fd_pr__pfet_01v8[id]
 print kick_v inject_pa pullup_pa

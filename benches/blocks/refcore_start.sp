@@ -11,7 +11,7 @@ vbias ibias load 0
 xload load load vdd vdd sky130_fd_pr__pfet_01v8 l=4 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 
 .control
-save vdd vcore xcore.xstartup.kick vsupply#branch @m.xcore.xbmult.xm1.msky130_fd_pr__nfet_01v8[id] @m.xcore.xstartup.xmsi.msky130_fd_pr__nfet_01v8[id]
+save vdd vcore xcore.kick vsupply#branch @m.xcore.xbmult.xm1.msky130_fd_pr__nfet_01v8[id] @m.xcore.xstartup.xmsi.msky130_fd_pr__nfet_01v8[id]
 
 * fast ramp, 1 ms in all
 tran 0.2u 1m
@@ -26,7 +26,7 @@ meas tran idd_peak max idd
 let idd_peak_fast_ua = 1e6 * idd_peak
 meas tran ip_fast find ip at=1m
 let ip_fast_na = 1e9 * ip_fast
-meas tran kick_fast find v(xcore.xstartup.kick) at=1m
+meas tran kick_fast find v(xcore.kick) at=1m
 meas tran inject_fast find @m.xcore.xstartup.xmsi.msky130_fd_pr__nfet_01v8[id] at=1m
 let inject_fast_pa = 1e12 * inject_fast
 print settle_fast_us idd_peak_fast_ua ip_fast_na inject_fast_pa
@@ -35,7 +35,7 @@ print settle_fast_us idd_peak_fast_ua ip_fast_na inject_fast_pa
 alterparam tramp=100m
 reset
 * reset drops the save list, so it is given again
-save vdd vcore xcore.xstartup.kick vsupply#branch @m.xcore.xbmult.xm1.msky130_fd_pr__nfet_01v8[id] @m.xcore.xstartup.xmsi.msky130_fd_pr__nfet_01v8[id]
+save vdd vcore xcore.kick vsupply#branch @m.xcore.xbmult.xm1.msky130_fd_pr__nfet_01v8[id] @m.xcore.xstartup.xmsi.msky130_fd_pr__nfet_01v8[id]
 tran 20u 150m
 let ip = @m.xcore.xbmult.xm1.msky130_fd_pr__nfet_01v8[id]
 meas tran vcore_slow find v(vcore) at=150m
