@@ -11,7 +11,8 @@
 .param ic_vcore=0.3
 .param ic_pgate={vdd}
 .param trip_ramp=0
-vsup supply 0 dc {vdd} pwl(0 {vdd}
+.param ramp_from={vdd}
+vsup supply 0 dc {vdd} pwl(0 {ramp_from} 100u {vdd}
 + 1.2m {vdd} 1.202m {vdd - dips * vdd} 1.252m {vdd - dips * vdd} 1.254m {vdd}
 + 2.5m {vdd} 2.502m {vdd - dips * (vdd - 0.3)} 2.552m {vdd - dips * (vdd - 0.3)} 2.554m {vdd}
 + 3.8m {vdd} 3.802m {vdd - dips * (vdd - 0.5)} 3.852m {vdd - dips * (vdd - 0.5)} 3.854m {vdd}
@@ -146,18 +147,19 @@ foreach brownout_case 1 2 3
   end
 end
 
-* en low for each width from the settled state, then the wake-up from its rise
-alterparam ic_vcore=$brownout_vcore
-alterparam ic_pgate=$brownout_pgate
-alterparam en_at=50u
+* en low for each width, 1.3 ms after a 100 us supply ramp from zero has settled the macro, then the
+* wake-up from its rise. Starting from the ramp's zero volts leaves no operating point to choose.
+alterparam ic_vcore=0
+alterparam ic_pgate=0
+alterparam ramp_from=0
+alterparam en_at=1.3m
 alterparam dips=0
 set wake_worst = 0
 set wake_peak_worst = 0
 foreach width 0.2u 1u 5u 10u 100u 1m 10m
   alterparam en_width=$width
   reset
-  .include benches/op.inc
-  let wake_rise = 50u + $width + 10n
+  let wake_rise = 1.3m + $width + 10n
   let wake_stop = wake_rise + 1.2m
   set wake_from = "$&wake_rise"
   set wake_end = "$&wake_stop"
@@ -165,8 +167,8 @@ foreach width 0.2u 1u 5u 10u 100u 1m 10m
   .include benches/wakeup.inc
   let en_excess = v(en) - v(vdd) / 2
   let flag_excess = v(vref_ok) - v(vdd) / 2
-  meas tran t_en_fall when en_excess=0 fall=1
-  meas tran t_flag_fall when flag_excess=0 fall=1
+  meas tran t_en_fall when en_excess=0 td=1.2m fall=1
+  meas tran t_flag_fall when flag_excess=0 td=1.2m fall=1
   let fall = 1e6 * (t_flag_fall - t_en_fall)
   set flag_from = 0
   set flag_to = $wake_end
