@@ -109,10 +109,14 @@ foreach {name model size nets} {
     mok_n_down n flaginput {unsettled ok_ramp vss}
     mflag_up_en p flagup {vdd enb flag}
     mflag_up_low p flagup {flag supply_low flag_low}
-    mflag_up_ok p flagup {flag_low unsettled vref_ok}
+    mflag_up_ready p flagup {flag_low ready_low flag_ready}
+    mflag_up_ok p flagup {flag_ready unsettled vref_ok}
+    mready_low_up p flaginput {vdd ready ready_low}
     mflag_down_ok n flagdown {vref_ok unsettled vss}
     mflag_down_en n flagdown {vref_ok enb vss}
     mflag_down_low n flagdown {vref_ok supply_low vss}
+    mflag_down_ready n flagdown {vref_ok ready_low vss}
+    mready_low_down n flaginput {ready_low ready vss}
 } {
     dict set unit $name [concat $model [set $size] $nets]
 }
@@ -137,22 +141,22 @@ lappend array [split DDDDDDDD ""]
 
 # Rows beside the array, from the bottom, and the pMOS rows
 set sinks {dn mb ms1 mb mb ms2 mb msd dn}
-set mirror_n {{dn m2u m2l m2u m1 m2u m2l m2u dn} {dn m2u m2u m2u m2u dn mok_sink}}
+set mirror_n {{dn m2u m2l m2u m1 m2u m2l m2u dn} {dn m2u m2u m2u m2u dn mok_sink mready_cap}}
 set startup_n {mlow_down mlow_hold mlow_sink mlow_sink mlow_sink mlow_extra mlow_clear}
 # msv ends the start-up row so that vcore's track in the last channel clears the control row's nets
 set startup_caps {mrc mok_cap msv}
-set control_n {men_down mngate_off mready_off mready_n_down mready_down mready_cap mok_reset mok_n_down
-    mflag_down_ok mflag_down_en mflag_down_low mrn msi minj_en}
+set control_n {men_down mngate_off mready_off mready_n_down mready_down mready_low_down mok_reset mok_n_down
+    mflag_down_ok mflag_down_en mflag_down_low mflag_down_ready mrn msi minj_en}
 set startup_p {mlow_sense mlow_up mrp msu4 msu3 msu2 msu1}
 set mirror_p {{dp mp4 mp2 mp6 mp1 mp4 dp} {dp mp4 mp1 mp7 mp2 mp4 dp}}
 set control_p {men_up mkick_off mpgate_off mready_n_up mready_limit mready_up mok_mirror mok_source1 mok_source2 mok_source3 mok_n_up mflag_up_en
-    mflag_up_low mflag_up_ok}
+    mflag_up_low mflag_up_ready mflag_up_ok mready_low_up}
 
 # Buses on metal3: west of the block for the rows beside the array, east of the array for its nets.
 # supply_ok takes the innermost bus and so the shortest tracks, since its capacitance slows the sense
 # in a short supply dip.
 set west {supply_ok pgate ngate m2mid vr1 sense kick ready_ramp supply_low
-    en ok_ramp vref_ok enb ready_n ready unsettled ok_bias}
+    en ok_ramp vref_ok enb ready_n ready unsettled ok_bias ready_low}
 set east {vcore a b s1 s2}
 
 # Drawing

@@ -269,7 +269,7 @@ C {lab_pin.sym} 4580 -600 0 0 {name=lp82 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 4620 -570 0 1 {name=lp83 sig_type=std_logic lab=flag}
 C {lab_pin.sym} 4620 -600 0 1 {name=lp84 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 4600 -450 0 0 {name=Mflag_up_ok L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4620 -480 0 1 {name=lp85 sig_type=std_logic lab=flag_low}
+C {lab_pin.sym} 4620 -480 0 1 {name=lp85 sig_type=std_logic lab=flag_ready}
 C {lab_pin.sym} 4580 -450 0 0 {name=lp86 sig_type=std_logic lab=unsettled}
 C {lab_pin.sym} 4620 -420 0 1 {name=lp87 sig_type=std_logic lab=vref_ok}
 C {lab_pin.sym} 4620 -450 0 1 {name=lp88 sig_type=std_logic lab=vdd}
@@ -293,7 +293,28 @@ C {lab_pin.sym} 4620 120 0 1 {name=lp505 sig_type=std_logic lab=vref_ok}
 C {lab_pin.sym} 4580 150 0 0 {name=lp506 sig_type=std_logic lab=supply_low}
 C {lab_pin.sym} 4620 180 0 1 {name=lp507 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4620 150 0 1 {name=lp508 sig_type=std_logic lab=vss}
-T {NOR of unsettled, enb and supply_low drives the pin. en reaches it through one
-inverter, so the flag falls before the power-down pull moves vref, and the sense
-takes it down at once, also while a supply returning from a deep dip is still too
-low for the ready chain to have cleared the delay} 4660 -640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4600 300 0 0 {name=Mflag_up_ready L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4620 270 0 1 {name=lp901 sig_type=std_logic lab=flag_low}
+C {lab_pin.sym} 4580 300 0 0 {name=lp902 sig_type=std_logic lab=ready_low}
+C {lab_pin.sym} 4620 330 0 1 {name=lp903 sig_type=std_logic lab=flag_ready}
+C {lab_pin.sym} 4620 300 0 1 {name=lp904 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 450 0 0 {name=Mflag_down_ready L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4620 420 0 1 {name=lp905 sig_type=std_logic lab=vref_ok}
+C {lab_pin.sym} 4580 450 0 0 {name=lp906 sig_type=std_logic lab=ready_low}
+C {lab_pin.sym} 4620 480 0 1 {name=lp907 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4620 450 0 1 {name=lp908 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 4600 600 0 0 {name=Mready_low_up L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4620 570 0 1 {name=lp909 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4580 600 0 0 {name=lp910 sig_type=std_logic lab=ready}
+C {lab_pin.sym} 4620 630 0 1 {name=lp911 sig_type=std_logic lab=ready_low}
+C {lab_pin.sym} 4620 600 0 1 {name=lp912 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 750 0 0 {name=Mready_low_down L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4620 720 0 1 {name=lp913 sig_type=std_logic lab=ready_low}
+C {lab_pin.sym} 4580 750 0 0 {name=lp914 sig_type=std_logic lab=ready}
+C {lab_pin.sym} 4620 780 0 1 {name=lp915 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4620 750 0 1 {name=lp916 sig_type=std_logic lab=vss}
+T {NOR of unsettled, enb, supply_low and ready_low drives the pin. en reaches it through
+one inverter, so the flag falls before the power-down pull moves vref, and the sense takes it
+down at once. ready_low is a long inverter on ready, which rises at 10 mV/us: after a dip deep
+enough to discharge ready, the returning supply finds the flag low before the start-up has
+cleared the delay, whatever the sense saw} 4660 -640 0 0 0.2 0.2 {}
