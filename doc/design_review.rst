@@ -248,9 +248,9 @@ integrator would use it (short and long supply dips at seven corners and crossin
 supply rejection, noise and the tester files), and the plan gained the drawn buffer, ladder and
 top, a power-down mode with a vref_ok flag, and rows on dips, supply rejection and noise. A fresh
 reviewer read that plan with the requirements and the landed circuit. The numbers below are the
-review's own, so 17 and 18 here are not the entries of the same numbers above. Findings 18, 19,
-21, 22, 23 and 26 belong to the power-down, supply-rejection and noise work, which is not built
-yet, and stay open; signoff/pending lists them.
+review's own, so 17 and 18 here are not the entries of the same numbers above. Findings 18 and 19
+belong to the supply-rejection and noise work, which is not built yet, and stay open;
+signoff/pending lists them.
 
 .. list-table::
    :header-rows: 1
@@ -305,23 +305,30 @@ yet, and stay open; signoff/pending lists them.
      - A vref_ok taken from ready cannot mean vref within 1% (load and supply steps leave the core
        running; a dip left ready high).
      - high
-     - vref_ok as a power-good flag, a delay after ready, cleared by en or by the supply-low sense.
-       The sense is built and clears ready during a dip; the flag is not built yet.
-     - startup, brownout and loadstep decks, not built yet
-     - open
+     - vref_ok is a power-good flag: a delay of an IP/10 mirror current into 1.2 pF after the
+       squared-up ready, taken low at once by en, by the supply-low sense or by ready. Load steps,
+       supply steps and dips above the trip are reported, not flagged.
+     - rows vref_ok_violation, vref_ok_violation_startup, vref_ok_violation_slow_ramp and
+       vref_ok_violation_sense (0 us at every corner); loadstep prints the flag's state and the
+       datasheet gives each dip's excursion.
+     - fixed
    * - 22
      - Power-down that disables the start-up leaves ready high and the core unable to restart.
      - high
-     - kick held high and the injection stopped in power-down; the vref pull-down on the complement
-       of ready.
-     - en cases by transient, not built yet
-     - open
+     - With en low a pfet takes kick to vdd, ready is cleared directly, a series nfet on en stops
+       the injection and the mirror gates go to their rails; the buffer's pull takes vref to vss
+       only when en and ready are both low.
+     - en pulses of 0.2 us to 10 ms from the settled macro (brownout) and of 0.2 us to 1 ms during
+       start-up (startup), all by transient: rows wakeup, wakeup_startup, wakeup_peak,
+       wakeup_peak_startup, vref_ok_fall and powerdown_current.
+     - fixed
    * - 23
      - Open code pins draw crowbar current in power-down.
      - medium
-     - NAND2 of each pin and en.
-     - power-down leakage with the pins open, not built yet
-     - open
+     - Each pin's inverter is a NAND2 of the pin and en.
+     - row powerdown_current with the pins driven and open (openpins), printed at every corner;
+       the ladder's own block deck benches/blocks/ladder_powerdown.sp.
+     - fixed
    * - 24
      - The top kept ideal wire capacitors, which LVS refuses, and a macro deck that includes the
        top defines it twice.
@@ -343,8 +350,96 @@ yet, and stay open; signoff/pending lists them.
      - The model's supply current is wrong at fast (iq 1.115 uA against 0.695 uA of the
        transistors), since the fit's buffer deck settles in a state that the macro does not.
      - medium
-     - The fit's block decks reach the macro's own state; a row on the model's supply current.
-     - model bench, not built yet
+     - The fit reads every supply current from a settled transient, since a point that falls back
+       to ngspice's transient operating point has the right voltages and the wrong branch
+       currents, and refuses a buffer deck whose bias nodes miss the macro's by 5 mV.
+     - row model_supply on the model bench, within 5 % at every corner.
+     - fixed
+
+Review of the drawn macro and of the plan for its modes
+--------------------------------------------------------
+
+With the whole macro drawn and every leaf extracted, the macro was run as an integrator would use
+it: its abstract placed, powered and routed in an OpenROAD sky130hd flow, the brownout deck at sf
+and fs, shallow and deep dips at seven corners and crossings, and the supply-low sense's trip over
+mismatch. The plan then gained a revised power-down mode and an abstract for an integrator's flow,
+and one fresh reviewer read it with the requirements, the plan and the landed circuit. Findings 27,
+33 and 34 belong to the abstract and its integration bench, which are not built yet, and stay
+open; signoff/pending lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 24 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 27
+     - An integrator's grid cannot power the macro: pdngen stops on vss under a met5 obstruction
+       and leaves vdd without shapes, while signoff's LEF check passes.
+     - high
+     - Supplies along the edges on the layers a grid reaches, signal pins on their tracks, the
+       connect lines in the datasheet.
+     - the integration bench, not built yet
+     - open
+   * - 28
+     - The peak after a 5 us dip to 0.9 V reached 1.057 at sf, since the sense's one sink unit
+       slewed its node too slowly to trip within the dip.
+     - medium
+     - Three sink units and a wider sense pfet slew the node three times as fast.
+     - the brownout deck at sf and fs in doc/crossings.md (make crossings), a peak of 1.034 at sf and
+       1.033 at fs; row brownout_peak at every corner.
+     - fixed
+   * - 29
+     - The crossings record was three circuits old.
+     - low
+     - Rerun at a clean commit of the current circuit, with the brownout deck added.
+     - doc/crossings.md, which names its commit.
+     - fixed
+   * - 30
+     - A short en-low pulse stops the core and leaves it off for about 0.4 s, with a weak pull-up
+       on kick.
+     - high
+     - en's complement pulls kick up through a pfet of W 0.42 um, L 1 um and clears ready directly.
+       Wake-up is judged by the core's current (a probe copy of the pMOS mirror) and fb at vcore as
+       well as by vref.
+     - rows wakeup and wakeup_startup for pulses of 0.2 us up; the planted fault
+       kick_pullup_length (the pfet typed at L 20 um) is caught by row wakeup.
+     - fixed
+   * - 31
+     - A sag just under the minimum supply blanks the reference: no hysteresis, and a pull from
+       ready alone.
+     - high
+     - The pull acts only when en and ready are both low. The sense has 25 to 27 mV of
+       hysteresis, and the release stays under 1.48 V at slow. A held buffer also holds its output
+       nMOS, so vref decays through the ladder instead of being pulled to zero.
+     - rows sense_release (20 samples at slow), sense_hysteresis and sense_above_dropout; the
+       brownout deck's sag to 1.44 V and ripple on 1.5 V, printed with the flag's state.
+     - fixed
+   * - 32
+     - vref_ok_violation over every dip cannot be met, and a delay timed from a plain inverter on
+       ready raises the flag while vref still slews.
+     - medium
+     - The violation counts over ramps, en pulses and dips more than 50 mV below the corner's
+       trip, once the flag has been driven low; the others are printed. The hold, the pull and the
+       delay take one squared-up ready.
+     - rows vref_ok_violation, vref_ok_violation_startup, vref_ok_violation_slow_ramp,
+       vref_ok_violation_sense, vref_ok_fall and vref_ok_fall_trip at every corner.
+     - fixed
+   * - 33
+     - The integration bench's supply row cannot see a missing supply pin.
+     - high
+     - Count each supply by name; PDN-0231 to PDN-0233 fail the bench.
+     - the integration bench, not built yet
+     - open
+   * - 34
+     - An abstract that obstructs only drawn metal lets routes run beside fb.
+     - low
+     - met1 to met4 obstructed over the whole macro except pin access.
+     - the integration bench, not built yet
      - open
 
 Changes since the plan

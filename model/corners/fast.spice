@@ -1,9 +1,9 @@
-* amitrimref model at fast (ff, low passives), fitted by 'make model' (amitrim/model.py) from block simulations of the extracted blocks, commit 26b745f; generated file
+* amitrimref model at fast (ff, low passives), fitted by 'make model' (amitrim/model.py) from block simulations of the extracted blocks, commit 162a1e8; generated file
 .model amitrimref_fit amitrimref
-+ vth0=0.732275717
-+ slope=-7.55059782e-06
-+ curvature=3.95929338e-07
-+ line=0.00454776221
++ vth0=0.732242898
++ slope=-7.47114613e-06
++ curvature=3.97330414e-07
++ line=0.00454860506
 + tnom=300.15
 + vnom=1.8
 + gain0=1.1864108
@@ -38,8 +38,8 @@
 + gain29=1.4732175
 + gain30=1.48480031
 + gain31=1.49656201
-+ offset=0.000685524411
-+ loop_gain=3312.61831
-+ rout=1367275.56
-+ iq=7.0597413e-07
-+ iq_line=6.7317e-08
++ offset=0.000685535024
++ loop_gain=3311.16999
++ rout=1367033.94
++ iq=7.5422044e-07
++ iq_line=7.48958667e-08

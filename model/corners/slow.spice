@@ -1,9 +1,9 @@
-* amitrimref model at slow (ss, high passives), fitted by 'make model' (amitrim/model.py) from block simulations of the extracted blocks, commit 26b745f; generated file
+* amitrimref model at slow (ss, high passives), fitted by 'make model' (amitrim/model.py) from block simulations of the extracted blocks, commit 162a1e8; generated file
 .model amitrimref_fit amitrimref
-+ vth0=0.761055632
-+ slope=-8.22197715e-06
-+ curvature=3.66369294e-07
-+ line=0.00468018529
++ vth0=0.761026583
++ slope=-8.16089516e-06
++ curvature=3.66721068e-07
++ line=0.00468156463
 + tnom=300.15
 + vnom=1.8
 + gain0=1.18640187
@@ -38,8 +38,8 @@
 + gain29=1.47312456
 + gain30=1.48470394
 + gain31=1.49646044
-+ offset=0.000565528966
-+ loop_gain=3717.5436
-+ rout=1542636.81
-+ iq=5.874166e-07
-+ iq_line=5.0953e-08
++ offset=0.000565185729
++ loop_gain=3715.73571
++ rout=1542340.35
++ iq=6.2880681e-07
++ iq_line=5.76944667e-08

@@ -1,9 +1,9 @@
-* amitrimref model at tt (tt, typ passives), fitted by 'make model' (amitrim/model.py) from block simulations of the extracted blocks, commit 26b745f; generated file
+* amitrimref model at tt (tt, typ passives), fitted by 'make model' (amitrim/model.py) from block simulations of the extracted blocks, commit 162a1e8; generated file
 .model amitrimref_fit amitrimref
-+ vth0=0.746700721
-+ slope=-7.78288798e-06
-+ curvature=3.82088551e-07
-+ line=0.00461133777
++ vth0=0.746671132
++ slope=-7.71711179e-06
++ curvature=3.82851315e-07
++ line=0.00461248052
 + tnom=300.15
 + vnom=1.8
 + gain0=1.18640686
@@ -38,8 +38,8 @@
 + gain29=1.47316721
 + gain30=1.48474808
 + gain31=1.49650695
-+ offset=0.000613608494
-+ loop_gain=3625.58578
-+ rout=1484680.62
-+ iq=6.438548e-07
-+ iq_line=5.84310667e-08
++ offset=0.000613762535
++ loop_gain=3619.4997
++ rout=1482600.45
++ iq=6.8860866e-07
++ iq_line=6.55616e-08

@@ -29,6 +29,7 @@ Each failure met while designing, with its cause and the fix. Block figures come
 - **A gate capacitor to vdd on the delay node shortened the delay to a few tens of us**, since a pMOS gate capacitor is large only once the node is a threshold below vdd. It was meant to lift the node with a supply returning from a deep dip. Dropped, and the nfet gate capacitor to vss kept.
 - **vref_ok came back high for 0.2 to 1 us on the return from a dip under 0.9 V**, before the ready chain had cleared the delay, because at that supply the chain's long inverters switch slowly (brownout deck, every corner). The flag's NOR takes supply_low as a third input, which is high through the dip and the return.
 - **The squared-up ready lost a clamp that the slow one gave by accident.** The old hold pfet's gate sat on ready's 0.8 pF, which lagged a returning supply by about 0.5 V, so the hold clamped gate_p while the loop recovered. With a ready that follows vdd at once, a 50 us dip to 1.4 V at fast returned with a peak of 1.088. ready now rises through a copy of IP into 0.8 pF at about 10 mV/us and falls at once, and the same dip peaks at 1.034 (brownout deck at fast, extracted).
+- **vref_ok rose for 0.2 us on the return from a 5 us dip to 0.3 V at fast**, once the supply was back above 1.0 V and before the start-up had cleared the delay, since the sense had not tripped in the dip (its sink's current collapses with the core) and the delay node kept its settled state. The flag's NOR takes a long inverter of ready as a fourth input: ready, which rises at 10 mV/us, is still under half the supply through that return (brownout deck at fast, extracted).
 - **A device that held the flag low while ready lagged vdd let it rise again before vref.** On a 50 us dip to 1.1 V at fast, just under the ramp's trip, it took vref_ok low on the return and released it as ready caught up, 30 us before vref was back within 1 %. Dropped, and the flag is counted only once driven low.
 
 ## Buffer
@@ -70,7 +71,10 @@ Each failure met while designing, with its cause and the fix. Block figures come
 - **The extracted ladder lost the tap nodesets** that ladder.spice held inside its subcircuit, so false operating points fell back to op.inc's 2 ms transient more often. The string now sits at the ladder's own level, where the extraction keeps the tap names, and the nodesets are deck includes typed out by ladder_gen.py (benches/ladder_nodeset.inc for the macro, ladder_nodeset_blocks.inc for decks that place the blocks). Refused operating points over trim, drift, line and idd at tt, slow and fast fell from 27 to 10, and the set's wall time from 101 s to 75 s (buffer and ladder extracted, schematic core).
 - **The core's current, read as the branch current of a 0 V source under a probe pfet, alternated by 10 % from step to step**, the ringing of trap integration in source currents, and a wake-up judged on it never ended. The probe's drain goes into 1 MOhm and its voltage is read.
 - **A supply source that cancelled the dip sequence by subtracting it through v(supply) broke every operating point of the brownout deck**, at the trim already. The dip levels are parameter expressions instead, which go flat with dips=0.
+- **The brownout deck's en pulses started at tt from a state with vref at zero and the flag high**, once the top's wiring had been typed again: after a refused operating point the transient solved its own starting point with the forced levels of .ic and landed elsewhere. Each en transient now starts 1.3 ms after a supply ramp from zero, which leaves no operating point to choose.
 - **The en pulses of the brownout deck ran into its dip sequence**, which starts 1.2 ms into every transient, so the short pulses never woke up in the window. Those transients run on a flat supply.
+
+- **Two entries of ready close together on the top's trunk left a 0.05 um notch between their via pads** (m3.2 in KLayout and Magic) once the core grew. The trunks are drawn as wide as their via pads.
 
 ## Model
 

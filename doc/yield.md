@@ -7,9 +7,9 @@ the block simulations' own mismatch runs, and the 20 transistor samples of the s
 
 | Corner | Samples | Trimmed yield | Code | Code mean | Code sigma | Trimmed output |
 |---|---|---|---|---|---|---|
-| tt | 4000 | 100.00% | 11 to 22 | 16.59 | 1.61 | 0.9961 V to 1.0040 V |
-| slow | 4000 | 100.00% | 8 to 19 | 13.97 | 1.51 | 0.9959 V to 1.0042 V |
-| fast | 4000 | 100.00% | 14 to 25 | 19.28 | 1.59 | 0.9961 V to 1.0039 V |
+| tt | 4000 | 100.00% | 13 to 21 | 16.55 | 1.24 | 0.9961 V to 1.0041 V |
+| slow | 4000 | 100.00% | 10 to 19 | 13.97 | 1.17 | 0.9958 V to 1.0041 V |
+| fast | 4000 | 100.00% | 15 to 24 | 19.25 | 1.24 | 0.9962 V to 1.0039 V |
 
 A sample is trimmed by the production search at 27 C and 1.8 V and passes when its output is within 0.990 V to
 1.010 V, edges included. The search found a code for every sample.
@@ -32,8 +32,8 @@ instance that a sample still asks for (codes 8, 24 and 16 first, then the guess 
 samples are then swept over 0 C to 70 C in 1 C steps at the corner's supply, and the drift is
 (max - min) / (mean x 70 C).
 
-Run: commit 6177bb7 (clean), 2026-12-24, 4000 samples at each corner (tt, slow, fast), seeds 1 to
-20, numpy generator seeded with (1, index of the corner), 7.5 minutes of wall time.
+Run: commit 162a1e8 (clean), 2026-12-25, 4000 samples at each corner (tt, slow, fast), seeds 1 to
+20, numpy generator seeded with (1, index of the corner), 12.9 minutes of wall time.
 
 ## Drift after trim
 
@@ -42,9 +42,9 @@ at most 100 ppm/C on each mismatch sample.
 
 | Corner | Supply | Mean (ppm/C) | 99th percentile (ppm/C) | Max (ppm/C) | Over 100 ppm/C |
 |---|---|---|---|---|---|
-| tt | 1.8 V | 12.5 | 23.3 | 28.8 | 0.00% |
-| slow | 1.5 V | 12.2 | 23.3 | 33.7 | 0.00% |
-| fast | 1.95 V | 12.9 | 23.3 | 31.1 | 0.00% |
+| tt | 1.8 V | 11.6 | 19.1 | 25.8 | 0.00% |
+| slow | 1.5 V | 11.3 | 19.7 | 24.9 | 0.00% |
+| fast | 1.95 V | 12.1 | 20.0 | 24.5 | 0.00% |
 
 ## Against the transistors
 
@@ -54,13 +54,13 @@ mean, at code 16, 27 C and 1.8 V.
 
 | Corner | Untrimmed mean, model | Untrimmed mean, transistors | Untrimmed sigma, model | Untrimmed sigma, transistors | Trimmed, transistors | Transistors in the window |
 |---|---|---|---|---|---|---|
-| tt | 0.9959 V | 0.9951 V | 1.129% | 1.100% | 0.9973 V to 1.0028 V | 20 of 20 |
-| slow | 1.0150 V | 1.0141 V | 1.104% | 1.087% | 0.9962 V to 1.0033 V | 20 of 20 |
-| fast | 0.9768 V | 0.9760 V | 1.134% | 1.114% | 0.9964 V to 1.0037 V | 20 of 20 |
+| tt | 0.9960 V | 0.9939 V | 0.857% | 0.694% | 0.9970 V to 1.0035 V | 20 of 20 |
+| slow | 1.0149 V | 1.0128 V | 0.845% | 0.686% | 0.9967 V to 1.0036 V | 20 of 20 |
+| fast | 0.9769 V | 0.9748 V | 0.868% | 0.702% | 0.9968 V to 1.0034 V | 20 of 20 |
 
-- They agree at tt: the model's untrimmed sigma of 1.129% lies inside the 95% interval of the transistors' (0.836% to 1.608%), and the transistors' trimmed outputs lie within the model's trimmed range.
-- They agree at slow: the model's untrimmed sigma of 1.104% lies inside the 95% interval of the transistors' (0.827% to 1.589%), and the transistors' trimmed outputs lie within the model's trimmed range.
-- They agree at fast: the model's untrimmed sigma of 1.134% lies inside the 95% interval of the transistors' (0.847% to 1.628%), and the transistors' trimmed outputs lie within the model's trimmed range.
+- They agree at tt: the model's untrimmed sigma of 0.857% lies inside the 95% interval of the transistors' (0.527% to 1.014%), and the transistors' trimmed outputs lie within the model's trimmed range.
+- They agree at slow: the model's untrimmed sigma of 0.845% lies inside the 95% interval of the transistors' (0.522% to 1.003%), and the transistors' trimmed outputs lie within the model's trimmed range.
+- They agree at fast: the model's untrimmed sigma of 0.868% lies inside the 95% interval of the transistors' (0.534% to 1.027%), and the transistors' trimmed outputs lie within the model's trimmed range.
 
 The interval is the 95% confidence interval of a sigma measured on 20 samples. With so few transistor samples
 it is wide, so agreement here shows that the fitted spreads are of the right size, not that their tails are right.
