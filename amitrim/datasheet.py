@@ -775,8 +775,12 @@ def power_section(folder, label):
         cells = []
         for name in dip_corners:
             _, below, excursion, low, fall = table[name][index]
-            state = (f"below the trip, vref_ok down {fall:.1f} us after it" if below else
-                     "vref_ok dips low" if low else "vref_ok stays high")
+            # the deck marks a flag that never came down within its window with a time past the window
+            if below and fall > 1.2e3:
+                state = "below the trip, vref_ok stays high"
+            else:
+                state = (f"below the trip, vref_ok down {fall:.1f} us after it" if below else
+                         "vref_ok dips low" if low else "vref_ok stays high")
             cells.append(f"{excursion:.1f} %, {state}")
         lines.append(f"| {event} | " + " | ".join(cells) + " |")
     trips = ", ".join(f"{brown[name, None][0]['trip_v']:.3f} V at {name}" for name in dip_corners)
@@ -801,7 +805,7 @@ The sense is an lvt pfet from vdd with its gate at vcore, against a sink of thre
 
 ### vref on supply dips, a sag and ripple
 
-The brownout deck's events, each from the corner's own supply, with vref's largest excursion from its trimmed level within 1.2 ms of the event and the flag's state. Its own ramp put the trip at {trips}. A fast dip drags vcore down with it and so lowers the trip for a while, and a dip that reaches less than 50 mV under the ramp's trip is listed with those above it. Below 1.0 V of supply no logic on vdd reads a level, so a deep dip's flag is counted as driven low only once it is below half the supply with 1.0 V or more of supply, which for a dip to under 1.0 V is on the supply's return.
+The brownout deck's events, each from the corner's own supply, with vref's largest excursion from its trimmed level within 1.2 ms of the event and the flag's state. Its own ramp put the trip at {trips}. A fast dip drags vcore down with it and so lowers the trip for a while, and a dip that reaches less than 50 mV under the ramp's trip is listed with those above it. Below 1.0 V of supply no logic on vdd reads a level, so a deep dip's flag is counted as driven low only once it is below half the supply with 1.0 V or more of supply, which for a dip to under 1.0 V is on the supply's return. A short dip that only just passes the trip can end before the sense has tripped, and then the flag stays high.
 
 {chr(10).join(lines)}
 
