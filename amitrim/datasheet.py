@@ -46,7 +46,7 @@ VALUES_HEAD = ["row", "where", "value", "unit", "netlist"]
 SOURCES = {"schematic": "schematic", "configured": "configured netlists"}
 # rows of the model bench, which compares the model with the transistors or reads one block's simulation
 MODEL_ROWS = {"model_agreement": "model against the extracted blocks", "model_offset": "buffer block simulation",
-              "trim_step": "ladder block simulation"}
+              "trim_step": "ladder block simulation", "model_supply": "model against the extracted blocks"}
 
 
 class DatasheetError(RuntimeError):
