@@ -1,6 +1,6 @@
 # amitrimref
 
-amitrimref is a trimmed 1.000 V nanopower voltage reference for the power-management unit of a battery chip, on SKY130 with 1.8 V devices. It runs from 1.5 V to 1.95 V over 0 C to 70 C, draws about 0.7 uA, and stays on in sleep to feed the PMU's LDO error amplifier and brown-out comparator. A power-down input takes it to about 1 nA, and a power-good output tells the PMU when vref can be trusted.
+amitrimref is a trimmed 1.000 V nanopower voltage reference for the power-management unit of a battery chip, on SKY130 with 1.8 V devices. It runs from 1.5 V to 1.95 V over 0 C to 70 C, draws about 0.7 uA, and stays on in sleep to feed the PMU's LDO error amplifier and brown-out comparator. A power-down input takes it to under 1 nA at the typical corner, and a power-good output tells the PMU when vref can be trusted.
 
 Its core is a resistorless threshold-voltage reference of subthreshold MOSFETs with MOS resistors (Ueno, Hirose, Asai and Amemiya, "CMOS Voltage Reference Based on the Threshold Voltage of a MOSFET", SSDM 2007, section II). The core settles near 0.75 V, the threshold voltage of the nfet extrapolated to 0 K. A class-AB buffer lifts it to 1.000 V through a 32-tap res_xhigh_po ladder, and one production trim at 27 C and 1.8 V removes the process shift of the core and the buffer's offset.
 
@@ -121,13 +121,13 @@ The zero-current state of the core is stable too, so the start-up injects curren
 
 The start-up drives ready, squared up by an inverter pair from a node that charges from a weak copy of IP into 0.8 pF and is cleared while kick is high. Until ready is high the buffer's output pMOS is held off and its output nMOS is held off too, so vref does not follow the supply up a ramp while ibias is still zero, and a held buffer lets vref decay through the ladder instead of pulling it to zero. ready rises through a copy of IP into 0.8 pF, about 10 mV/us, and falls at once. A supply that returns fast from a dip therefore leaves ready under vdd for a few microseconds, and the buffer's lvt hold clamps the output pMOS's gate while the loop recovers its headroom.
 
-A supply-low sense clears ready during a dip. An lvt pfet from vdd with its gate at vcore must source three copies of IP, which it can only while vdd stays above vcore plus its VSG, and an inverter behind it pulls ready down once it cannot. Once it has tripped a fourth sink unit joins, so it lets go about 25 mV higher than it trips. It trips near 1.41 V at the slow corner, 1.27 V at tt and 1.10 V at fast, so every dip in which the buffer would drop out holds the buffer off, and the returning supply finds its output pMOS closed. Its release stays under 1.48 V in every mismatch sample of the slow corner, so a 1.5 V supply with a little ripple always lets it go. A dip that stays above the sense level leaves core and buffer running, and its return is an ordinary supply step. The three sink units slew the sense node fast enough for a 5 us dip at sf, and the sense's gate is kept small because its channel sits at vdd and would carry every supply edge into vcore.
+A supply-low sense clears ready during a dip. An lvt pfet from vdd with its gate at vcore must source three copies of IP, which it can only while vdd stays above vcore plus its VSG, and an inverter behind it pulls ready down once it cannot. Once it has tripped a fourth sink unit joins, so it lets go about 25 mV higher than it trips. It trips near 1.41 V at the slow corner, 1.27 V at tt and 1.11 V at fast, so every dip in which the buffer would drop out holds the buffer off, and the returning supply finds its output pMOS closed. Its release stays under 1.48 V in every mismatch sample of the slow corner, so a 1.5 V supply with a little ripple always lets it go. A dip that stays above the sense level leaves core and buffer running, and its return is an ordinary supply step. The three sink units slew the sense node fast enough for a 5 us dip at sf, and the sense's gate is kept small because its channel sits at vdd and would carry every supply edge into vcore.
 
 ### Power-down and vref_ok
 
 With en low, a pfet takes kick to vdd, ready is cleared directly, a series nfet on en stops the injection, and the core's mirror gates go to their rails, so IP and every copy of it stop. The buffer then pulls vref to vss, which it does only when en and ready are both low, never for a supply sag. Each code pin's inverter is a NAND2 of the pin and en, so no pin level, an open pin included, draws current. When en rises kick is already high and the injector starts the core as on a supply ramp, whatever the length of the pulse.
 
-vref_ok rises a fixed delay after ready: a node charged by about IP/30 (an IP/10 copy turned round by a pMOS pair, a third of it in three units in series) into a 1.2 pF gate capacitor reaches an inverter's threshold some 250 to 400 us after vref has settled. A NOR of that node's inverter, en's complement and the sense's output drives the pin, so the flag falls within tens of nanoseconds of en or of the sense, and a supply ramping from zero starts it low.
+vref_ok rises a fixed delay after ready: a node charged by about IP/30 (an IP/10 copy turned round by a pMOS pair, a third of it in three units in series) into a 1.2 pF gate capacitor reaches an inverter's threshold, which came 117 to 285 us after vref had entered its 1% band in the quoted run. A NOR of that node's inverter, en's complement, the sense's output and a long inverter on ready drives the pin, so the flag falls within tens of nanoseconds of en or of the sense, a supply ramping from zero starts it low, and a supply returning from a dip deep enough to discharge ready finds it low.
 
 ### Code pins
 
