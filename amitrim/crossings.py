@@ -60,16 +60,21 @@ INCLUDE = re.compile(r"^[ \t]*\.include[ \t]+(\S+)[ \t]*$", re.M | re.I)
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 
+def figures(done, what):
+    """The figures that a finished ngspice run printed; a non-zero exit or an error line fails it."""
+    output = done.stdout + done.stderr
+    if done.returncode != 0 or re.search(r"^\s*(Error|error:)", output, re.M):
+        raise SpiceError(f"{what} failed: " + next((line for line in output.split("\n") if "rror" in line),
+                                                  output[-200:]))
+    return {name: float(value) for name, value in FIGURE.findall(output)}
+
+
 def block(deck, process, passive, temp, vdd):
     """Figures that a block deck prints, run as amitrim.run runs it."""
     done = subprocess.run([sys.executable, "-m", "amitrim.run", "--corner", process, "--passives", passive,
                            "--temp", str(temp), "--vdd", str(vdd), f"benches/blocks/{deck}.sp"],
                           cwd=ROOT, capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    if done.returncode != 0 or re.search(r"^\s*(Error|error:)", output, re.M):
-        raise SpiceError(f"{deck} at {process}, {passive}, {temp} C, {vdd} V failed: "
-                         + next((line for line in output.split("\n") if "rror" in line), output[-200:]))
-    return {name: float(value) for name, value in FIGURE.findall(output)}
+    return figures(done, f"{deck} at {process}, {passive}, {temp} C, {vdd} V")
 
 
 def expand(path):
@@ -92,12 +97,8 @@ def macro_deck(deck, process, passive, temp, vdd):
     path.write_text(f"{title}\n.include {header}\n.include {cells}\n{body}\n.param vdd={vdd}\n.end\n")
     done = subprocess.run(["ngspice", "-b", str(path)], cwd=ROOT, env=spice.environment(), capture_output=True,
                           text=True)
-    output = done.stdout + done.stderr
-    (folder / "run.log").write_text(output)
-    if done.returncode != 0 or re.search(r"^\s*(Error|error:)", output, re.M):
-        raise SpiceError(f"{deck} at {process}, {passive}, {temp} C, {vdd} V failed: "
-                         + next((line for line in output.split("\n") if "rror" in line), output[-200:]))
-    return {name: float(value) for name, value in FIGURE.findall(output)}
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    return figures(done, f"{deck} at {process}, {passive}, {temp} C, {vdd} V")
 
 
 def macro(process, passive, temp, vdd):
