@@ -319,15 +319,8 @@ def trim_samples(folder):
 
 def startup_peaks(folder):
     """peak_ratio_1us of each corner, as the run's startup bench printed it."""
-    peaks = {}
-    for log in sorted((folder / "spec/startup").glob("*/run.log")):
-        printed = figures(log.read_text())
-        if "peak_ratio_1us" not in printed:
-            raise DatasheetError(f"{log} prints no peak_ratio_1us")
-        peaks[log.parent.name] = printed["peak_ratio_1us"]
-    if not peaks:
-        raise DatasheetError(f"{folder / 'spec/startup'} holds no run of the startup bench")
-    return peaks
+    runs = bench_runs(folder, "startup", ("peak_ratio_1us",))
+    return {corner: printed["peak_ratio_1us"] for (corner, sample), (printed, _) in runs.items()}
 
 
 def bench_runs(folder, bench, names):
