@@ -798,9 +798,11 @@ The sense is an lvt pfet from vdd with its gate at vcore, against a sink of thre
 
 ### vref on supply dips, a sag and ripple
 
-The brownout deck's events, each from the corner's own supply, with vref's largest excursion from its trimmed level within 1.2 ms of the event and the flag's state. Its own ramp put the trip at {trips}. A fast dip drags vcore down with it and so lowers the trip for a while, and a dip that reaches less than 50 mV under the ramp's trip is listed with those above it. Below 1.0 V of supply no logic on vdd reads a level, so a deep dip's flag is counted as driven low only once it is below half the supply with 1.0 V or more of supply, which for a dip to under 1.0 V is on the supply's return. A short dip that only just passes the trip can end before the sense has tripped, and then the flag stays high.
+The brownout deck's events, each from the corner's own supply (each dip falls and returns in 2 us), with vref's largest excursion from its trimmed level within 1.2 ms of the event and the flag's state. Its own ramp put the trip at {trips}. A fast dip drags vcore down with it and so lowers the trip for a while, and a dip that reaches less than 50 mV under the ramp's trip is listed with those above it. Below 1.0 V of supply no logic on vdd reads a level, so a deep dip's flag is counted as driven low only once it is below half the supply with 1.0 V or more of supply, which for a dip to under 1.0 V is on the supply's return. A short dip that only just passes the trip can end before the sense has tripped, and then the flag stays high.
 
 {chr(10).join(lines)}
+
+A faster return fails the row of the peak after a dip: at the fast corner a 5 us dip to 0.9 V whose supply returns in 1 us peaks above 1.05 of the trimmed level.
 
 """
 

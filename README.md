@@ -65,7 +65,7 @@ The project adds rows of its own. The settled levels catch an output that settle
 | Output 20 ms after a 100 ms ramp, against its trimmed level | -1% to 1% | 0.0002% | tt | extracted |
 | Peak during the 100 us ramp, against the trimmed level | at most 1.05 | 1.0006 | tt | extracted |
 | Peak during the 100 ms ramp, against the trimmed level | at most 1.05 | 1.0011 | slow | extracted |
-| Peak within 1.2 ms after the return from any dip (50 us and 5 us dips, 0 V to 1.4 V) or a forced partial state, against the trimmed level | at most 1.05 | 1.038 | tt | extracted |
+| Peak within 1.2 ms after the return from each dip of the brownout deck (50 us and 5 us dips, 0 V to 1.4 V, 2 us supply edges) or a forced partial state, against the trimmed level | at most 1.05 | 1.038 | tt | extracted |
 | Back within 1% after a dip (0 V to 1.4 V) or a forced partial state | at most 1000 us | 461 us | slow | extracted |
 | Drift, box method, 0 to 70 C, with the curve's vertex near mid-range | at most 12 ppm/C | 9.7 ppm/C | fast | extracted |
 | Output with every code pin open, against code 16 | at most 1 mV | 0.0002 mV | slow | extracted |
@@ -86,6 +86,8 @@ The project adds rows of its own. The settled levels catch an output that settle
 | Release of the supply-low sense, each mismatch sample at slow | at most 1.48 V | 1.450 V (1.403 V to 1.450 V) | slow, sample 1 | extracted |
 | Hysteresis of the sense | 20 mV to 30 mV | 27.4 mV | every corner | extracted |
 | Trip above the lowest supply at which vcore stays within 1% | at least 0 mV | 91 mV | fast | extracted |
+
+A faster return fails the row of the peak after a dip: at the fast corner a 5 us dip to 0.9 V whose supply returns in 1 us peaks above 1.05 of the trimmed level.
 
 The startup bench also prints the peak of a 1 us ramp from zero (peak_ratio_1us), which no row limits: at most 1.000 of the trimmed level in the same run, since ready holds the buffer until the core has settled.
 
@@ -121,7 +123,7 @@ The zero-current state of the core is stable too, so the start-up injects curren
 
 The start-up drives ready, squared up by an inverter pair from a node that charges from a weak copy of IP into 0.8 pF and is cleared while kick is high. Until ready is high the buffer's output pMOS is held off and its output nMOS is held off too, so vref does not follow the supply up a ramp while ibias is still zero, and a held buffer lets vref decay through the ladder instead of pulling it to zero. ready rises through a copy of IP into 0.8 pF, about 10 mV/us, and falls at once. A supply that returns fast from a dip therefore leaves ready under vdd for a few microseconds, and the buffer's lvt hold clamps the output pMOS's gate while the loop recovers its headroom.
 
-A supply-low sense clears ready during a dip. An lvt pfet from vdd with its gate at vcore must source three copies of IP, which it can only while vdd stays above vcore plus its VSG, and an inverter behind it pulls ready down once it cannot. Once it has tripped a fourth sink unit joins, so it lets go about 25 mV higher than it trips. It trips near 1.41 V at the slow corner, 1.27 V at tt and 1.11 V at fast, so every dip in which the buffer would drop out holds the buffer off, and the returning supply finds its output pMOS closed. Its release stays under 1.48 V in every mismatch sample of the slow corner, so a 1.5 V supply with a little ripple always lets it go. A dip that stays above the sense level leaves core and buffer running, and its return is an ordinary supply step. The three sink units slew the sense node fast enough for a 5 us dip at sf, and the sense's gate is kept small because its channel sits at vdd and would carry every supply edge into vcore.
+A supply-low sense clears ready during a dip. An lvt pfet from vdd with its gate at vcore must source three copies of IP, which it can only while vdd stays above vcore plus its VSG, and an inverter behind it pulls ready down once it cannot. Once it has tripped a fourth sink unit joins, so it lets go about 25 mV higher than it trips. It trips near 1.41 V at the slow corner, 1.27 V at tt and 1.11 V at fast, so every dip in which the buffer would drop out holds the buffer off, and the returning supply finds its output pMOS closed when the supply returns in 2 us or more. Its release stays under 1.48 V in every mismatch sample of the slow corner, so a 1.5 V supply with a little ripple always lets it go. A dip that stays above the sense level leaves core and buffer running, and its return is an ordinary supply step. The three sink units slew the sense node fast enough for a 5 us dip at sf, and the sense's gate is kept small because its channel sits at vdd and would carry every supply edge into vcore.
 
 ### Power-down and vref_ok
 

@@ -46,7 +46,7 @@ Every figure in this section comes from the sign-off run of 2026-12-25 06:21 UTC
 | Output against its trimmed level 20 ms after a 100 ms supply ramp from zero | tt, slow, fast | -4.0024e-05 | 0.00019937 | 0.00019937 | -1 to 1 | % | extracted |
 | Peak output during a 100 us supply ramp from zero, against its trimmed level | tt, slow, fast | 1.0004 | 1.0006 | 1.0006 | at most 1.05 | x | extracted |
 | Peak output during a 100 ms supply ramp from zero, against its trimmed level | tt, slow, fast | 1.0001 | 1.0001 | 1.0011 | at most 1.05 | x | extracted |
-| Peak output within 1.2 ms after the supply returns from any dip of the brownout bench (50 us and 5 us dips, 0 V to 1.4 V) or a forced partial state, against its trimmed level | tt, slow, fast | 1.0056 | 1.0380 | 1.0380 | at most 1.05 | x | extracted |
+| Peak output within 1.2 ms after the supply returns from each dip of the brownout bench (50 us and 5 us dips, 0 V to 1.4 V, 2 us supply edges) or a forced partial state, against its trimmed level | tt, slow, fast | 1.0056 | 1.0380 | 1.0380 | at most 1.05 | x | extracted |
 | Output back within 1% of its trimmed level after the supply returns from a dip (0 V to 1.4 V) or a forced partial state | tt, slow, fast | 287.99 | 287.99 | 460.61 | at most 1000 | us | extracted |
 | Output with every code pin open, against the output at code 16 | tt, slow, fast | 1.3734e-06 | 1.3734e-06 | 0.00017417 | at most 1 | mV | extracted |
 | Supply current with every code pin open, 27 C, 1.8 V, typical corner | tt, 27 C, 1.8 V | 0.68948 | 0.68948 | 0.68948 | at most 1 | uA | extracted |
@@ -175,7 +175,7 @@ The sense is an lvt pfet from vdd with its gate at vcore, against a sink of thre
 
 ### vref on supply dips, a sag and ripple
 
-The brownout deck's events, each from the corner's own supply, with vref's largest excursion from its trimmed level within 1.2 ms of the event and the flag's state. Its own ramp put the trip at 1.261 V at tt, 1.401 V at slow, 1.102 V at fast. A fast dip drags vcore down with it and so lowers the trip for a while, and a dip that reaches less than 50 mV under the ramp's trip is listed with those above it. Below 1.0 V of supply no logic on vdd reads a level, so a deep dip's flag is counted as driven low only once it is below half the supply with 1.0 V or more of supply, which for a dip to under 1.0 V is on the supply's return. A short dip that only just passes the trip can end before the sense has tripped, and then the flag stays high.
+The brownout deck's events, each from the corner's own supply (each dip falls and returns in 2 us), with vref's largest excursion from its trimmed level within 1.2 ms of the event and the flag's state. Its own ramp put the trip at 1.261 V at tt, 1.401 V at slow, 1.102 V at fast. A fast dip drags vcore down with it and so lowers the trip for a while, and a dip that reaches less than 50 mV under the ramp's trip is listed with those above it. Below 1.0 V of supply no logic on vdd reads a level, so a deep dip's flag is counted as driven low only once it is below half the supply with 1.0 V or more of supply, which for a dip to under 1.0 V is on the supply's return. A short dip that only just passes the trip can end before the sense has tripped, and then the flag stays high.
 
 | Supply event | tt | slow | fast |
 |---|---|---|---|
@@ -191,6 +191,8 @@ The brownout deck's events, each from the corner's own supply, with vref's large
 | 1.4 V, 5 us | 1.9 %, vref_ok stays high | 0.6 %, vref_ok stays high | 2.8 %, vref_ok stays high |
 | 1.44 V, 300 us | 5.8 %, vref_ok stays high | 0.5 %, vref_ok stays high | 9.1 %, vref_ok stays high |
 | 1.5 V with 30 mV of ripple at 100 kHz | 1.9 %, vref_ok stays high | 0.2 %, vref_ok stays high | 3.0 %, vref_ok stays high |
+
+A faster return fails the row of the peak after a dip: at the fast corner a 5 us dip to 0.9 V whose supply returns in 1 us peaks above 1.05 of the trimmed level.
 
 
 ## Layout
